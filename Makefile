@@ -1,0 +1,40 @@
+# Larmod: make builds what the benches need (the logic for d_cosim); make test runs the project's tests and the
+# sign-off of every configuration in signoff/, then prints what is not yet met (signoff/pending).
+PYTHON ?= python3
+IVERILOG ?= iverilog
+BUILD := build
+
+.PHONY: all logic test pytest signoff pending coefficients clean
+all: logic
+
+logic: $(BUILD)/logic/larmod_logic.vvp
+
+$(BUILD)/logic/larmod_logic.vvp: rtl/larmod_logic.sv
+	mkdir -p $(BUILD)/logic
+	$(IVERILOG) -g2012 -o $@ rtl/larmod_logic.sv
+
+test: pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# every configuration, whole; a FAIL stops make; OPEN (all failures pending) and PASS go on.
+# Twice the cores and one: signoff starts its runs in the order of the rows, and the longest ones, the 1089-cycle
+# spectrum (ninth) and the four 340-cycle trim runs (after the four start-up runs), then start at once; they run at
+# normal priority and the others under nice, so the long ones keep whole cores.
+JOBS ?= $(shell echo $$(( 2 * $$(nproc) + 1 )))
+signoff: all
+	@set -e; for cfg in signoff/*.toml; do \
+	  case $$cfg in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$cfg"; signoff run -j $(JOBS) $$cfg; \
+	done
+
+pending:
+	@echo "== signoff/pending: what is not yet met"; cat signoff/pending
+
+# the loop coefficients with the real delays (model; about 4 minutes on 2 cores)
+coefficients:
+	cd model && $(PYTHON) derive_coefficients.py
+
+clean:
+	rm -rf $(BUILD)

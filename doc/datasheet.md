@@ -1,0 +1,61 @@
+# Larmod datasheet (first cut)
+
+Second-order continuous-time delta-sigma modulator, IHP SG13G2: 100 MHz clock, 1.5625 MHz band (OSR 32), 3-bit
+output code every cycle, full scale 0.6 V differential peak, with a production test mode that measures integrator 1's
+RC so that a tester can set the capacitor trim. Every figure below names the run that made it and whether it comes
+from the schematic (transistors, estimated wire loads, devices silent in transient), the model, or an extracted
+layout (none yet: nothing is drawn in this cut).
+
+## Pins
+
+| pin | dir | level | note |
+|---|---|---|---|
+| VDD, VSS | supply | 1.08-1.32 V | one supply; -40 to 105 C |
+| INP, INN | in | CM 0.6 V, +-0.3 V each | 10 kOhm input resistors per side (seven 70 kOhm strings); switches at the virtual-ground end open in test mode |
+| CLK | in | 0-VDD, 100 MHz, 50 % | rise: the flash decides; fall: flops R and P take the code and every DAC switches |
+| IBIAS | in | 10 uA into the pin | the only bias |
+| VREFP, VREFN | in | 0.9 V, 0.3 V | DAC rails and flash ladder; VREFP - VREFN = full scale; the rails carry about 0.2 mA: drive them from a buffer of about 1 ohm with 100 nF at the pins |
+| TRIM[4:0] | in | CMOS | capacitor trim of both integrators; 16 is mid (C = Cmid (0.72 + 0.0175 code)) |
+| TEST_RC | in | CMOS, asynchronous | 1 = test mode; hold it low at power-up and for at least 2 cycles before each measurement |
+| D[2:0] | out | CMOS | code 0..7 each cycle, registered at CLK rise, latency 1 cycle; the DAC level is (2 D - 7)/7 of full scale |
+| TCOUNT[7:0] | out | CMOS | 0 until a measurement completes, then the count (255 = out of range) |
+
+## Loop
+
+Coefficients (model/derive_coefficients.py, model): a = k1 k12 FS/FSq = 0.52, c2 = 0.65, kd = 0.65 with k1 = 0.6
+(RC1 = 16.7 ns at code 16). INT2 integrates (c2 + kd) v[n] - kd v[n-1]: DAC2 takes the present code from flop R,
+DAC3 the inverted previous code from flop P.
+
+## Test mode and trim
+
+1. Hold TEST_RC low for at least 2 cycles, trim code 16, then raise TEST_RC. The input switches open, DAC1 units 1-3
+   and 5-7 tri-state, SA1 and SA7 take x1 through their taps and run self-timed, and the test latch alone drives DAC1
+   unit 4: x1 ramps at Vr/(7 RC1) between the trip points of SA1 and SA7 (+-6/7 of 0.3 V).
+2. The logic counts every CLK cycle from the first reversal after arming to the 17th (16 half-ramps):
+   N T = 16 (6.0 RC1 + 2 t_rev), where t_rev is the delay from a trip point to the reversal.
+3. RC1 = (N T - 32 t_rev) / 96; code = round((16.7 ns / RC1 - 0.72) / 0.0175), clipped to 0..31
+   (model/measure.py: rc_from_count, trim_code).
+
+t_rev = 4.0 ns is the value characterised at tt (benches/larmod_bench.py T_REV). The trim bench of the CI run of
+commit 1db83fc (schematic, Gear with 0.1 ns steps, the run ending once TCOUNT is valid) ran the test mode end to end
+with the logic in the loop at every corner: at tt TCOUNT = 174 (steady half-ramps 108.7 ns against 6.0 RC1 = 100.4
+ns), RC1 inferred 0.31 % from the simulated 16.74 ns, code 16 from the count and from the RC, trimmed RC 0.24 % off.
+At the other corners the half-ramps are longer than 6.0 RC1 + 8 ns: ss_hot 224 (7.1 %), ss_cold 247 (21.6 %),
+ff_cold 134 (6.2 %). The excess is not a delay: in test mode SA1 and SA7 trip 20-70 mV beyond the ladder's
+thresholds at ss_cold, from the precharge kick that the lower sampled gate keeps in the self-timed loop's short
+sampling window (doc/failures.md), and it grows over a run; rc_inferred and rc_trimmed stay unmet outside tt
+(signoff/pending). SA1 and SA7 run self-timed with a 2.7 ns loop at tt. A lone SA7 with its tap TGs behind 200 ohm
+on a 4.3 mV/ns ramp trips with a symmetric lag, +13/-10 mV at tt and +15/-19 mV at ss_cold (design runs of
+2026-12-21), which the count takes as delay; it does not show the whole modulator's 20-70 mV. The logic's count
+was checked in Icarus (tb/larmod_logic_tb.sv: half-ramps of 9.00 to 11.00 cycles in 0.05 steps, within one count of
+16 x the half-ramp and monotonic at a fixed phase) and through d_cosim in ngspice (benches/logic_cosim.sp: 16 x 9.6
+cycles gave 153). Integrator 1 in test mode ramps at -1.35 % from Vr/(7 RC1) at tt (benches/int1.sp, schematic).
+
+## Performance
+
+The table of results, with the run behind each figure, is in README.md (Results): the verification run of .ci/run
+on a clean clone of commit 1db83fc, schematic, at the four corners. In short: start-up within 0.50 us, DC mean-code
+error at most 0.67 % FS (ss_cold), no overload at -3 dBFS (peak 3.26-3.72 LSB), 3.30 mW at tt, integrator-1 loop UGF
+153-272 MHz with 58-64 deg, integrator-2 loop 53-64 deg, DAC1 step sigma 0.044 % and comparator offset sigma 4.92 mV
+(30 seeds, tt). SQNDR at tt 65.41 dB, below the 66 dB row (67.08 dB from another start state in the run of 20fe287;
+doc/failures.md). The RC test meets its rows at tt only (signoff/pending).

@@ -1,0 +1,159 @@
+# Design failures
+
+Each failure met while designing: what was seen, its cause, the fix, and the run that shows it. Runs are
+`signoff sim signoff/<config>.toml BENCH --corner C` on schematics unless a line says otherwise.
+
+## Loop
+- **The plan's first-cut coefficients overload with real delays.** Seen: model/derive_coefficients.py (model),
+  a = 0.56, c2 = 0.60, kd = 0.60 with both opamps at the plan's ss_hot loop speeds (150 and 200 MHz), the DAC1 line
+  (0.9 ns) and 0.15 ns clock-to-Q: quantizer peak 4.33 LSB and 4 overloads over RC 0.95-1.05 in 3 x 16384 cycles.
+  Cause: the first cut came from an ideal run (finding R3). Fix: a = 0.52, c2 = 0.65, kd = 0.65: worst peak
+  3.65 LSB, no overload, worst SQNR 71.4 dB (the plan's 72 dB target and the 3.7 LSB peak can't both hold on this
+  grid; the peak wins, as the plan says).
+
+## Amplifiers (ota1, ota2, cmfb, bias)
+- **The CM loop never crossed 0 dB when probed at the opamp outputs.** Cause: the CMFB loop closes inside the
+  opamp (sense resistors to the error amplifier to the first-stage loads), so output probes don't break it. Fix:
+  the CM loop is excited in series with vcmo and T = v(sense) / (v(vcmo) - v(sense)) is read (benches ol1, ol2).
+- **ol1 gain_db read 116 dB.** Cause: v(out)/v(in) was taken from the voltage-injection run, where the injected
+  source drives the output through R12. Fix: a separate AC run driven at the input resistors (63.2 dB at tt).
+- **Mirror copies up to 40 % high** (tail 314 uA, sinks 656 uA). Cause: copies of 10 um fingers against a 2 um
+  diode. Fix: every copy uses the reference's finger width; ratios by finger count.
+- **Output CM 32 mV low.** Cause: the fixed loads' reference ran at 0.6 V Vds while the tail sits at 0.25 V, and
+  the CMFB error amplifier's gain is only about 2. Fix: the reference sink sits at the tail's Vds; fixed loads
+  widened. 0 to 19 mV remain.
+- **ota1's loop UGF fell to 114 MHz at tt under the real int1 load.** Cause: each input string and DAC unit adds
+  about 146 fF to the summing node (the 72 um input-switch PMOS and the strip), about 2.7 pF a side in all, ten times
+  the first estimate, so the feedback factor fell. Fix: input pair 110 -> 170 uA and Cc 0.65 -> 0.58 pF (ol1 at tt:
+  214 MHz, 60.4 deg).
+- **The first CM loop gain method was invalid.** Cause: vcmo also sets the opamp's load reference, so exciting it
+  fed the output CM forward. The true CM margin was 39-44 deg, failing the 45 deg row: a positive CM loop ran
+  through C1/C2, the summing node, the input pair and the tail's output conductance. Fix: the CM loop is broken at
+  ctl (a hand copy of the opamp with ctl brought out, checked against spice/ota1.sp by tests/test_ol_copies.py), and
+  an L = 2 um tail on its own diode raises the margin to 52-56 deg.
+- **int2's coefficients came out 6-7 % low at tt** (int2 bench: k12 -6.3 %, DAC2 -6.7 %, DAC3 -7.0 %). Cause: ota2's
+  finite bandwidth against the 3.55 kOhm of R12 and the DAC units in parallel at the summing node acts as an extra
+  1/(wu Rs) = 0.12 pF across C2 (AC run: effective C2 2.119 pF). Fix: C2 = 1.88 pF at code 16 (int2 bench at tt: k12
+  -0.5 %, DAC2 -0.8 %, DAC3 -0.8 %). int1 has the same effect, -3.3 % on k1 at tt; it is left: the test-mode trim
+  measures RC1 with one unit loading the node (0.2 % there) and the model's RC window of +-5 % holds it.
+
+## Quantizer and timing (strongarm, flash, retime, clkgen)
+- **Flash thresholds at 1.5x nominal on the flash ramp.** Cause: all seven signal pairs kick the shared x bus at once
+  while each ladder tap takes only two gates, and the kick depends on gate voltage. Fix: the comparator samples its
+  four gates onto 100 fF each through transmission gates that open before the tail turns on and close after
+  precharge begins.
+- **Sampled gates alone were too slow at ss_cold** (2.31 ns clocked, 1.43 ns self-timed): the tail's fall pulled the
+  floating gates down through Cgs. Fix: the 100 fF sampling capacitors (1.21 ns and 0.71 ns).
+- **The self-timed loop never started when self was high from t = 0.** Cause: the operating point sat on the ring's
+  static state. Fix: benches raise self (test) after the start, as the host does.
+- **Comparator offset sigma 8 mV in the first sizing** (latch pair mismatch over a low input-stage gain): latch L 0.2
+  and a narrower tail; 5.59 mV at tt over 30 samples (the 5 mV stretch row is still missed).
+- **retime: q 18 ps slower than pqb, edges 105 ps at tt.** Fix: a dummy load on pqb and a larger output stage.
+
+- **Self-timed SA1/SA7 tripped 45-70 mV beyond the ladder's thresholds in test mode** (whole modulator, trim deck at
+  ss_cold and ss_hot, 110 cycles, Gear with 1 ns steps: x1 ramped between +-0.32 V where +-0.257 V plus the trip
+  latency was expected, so the count would read RC1 high by about 25 %). Cause: the sampling TGs close the gates in
+  precharge only, and the self-timed loop ran at 0.85 ns, so each evaluation's kick stayed on the gates behind the
+  x1 tap's resistance; on a lone comparator with a 3 kOhm source and the ladder's 4 kOhm and 150 fF, the trip points
+  on a 4.3 mV/ns ramp were 292.9 mV up and 260.8 mV down (threshold 257.1). A 75 fF cap at the inputs halved the
+  shift; slowing the loop removed it. Fix: the self-timed NAND of strongarm (long, weak devices, 0.3/2 um) sets a
+  2.7 ns loop at tt: trip points 265.6 / 245.8 mV at tt, 269.9 / 243.7 at ss_cold, 265.7 / 246.8 at ff_cold (midpoints
+  within 1.4 mV of 257.1; the rest is trip latency, 2.3-3.0 ns, which the trim formula subtracts as t_rev). A slower
+  loop also takes a third of the simulation time in test mode.
+- **An earlier reading of the same fault as output chatter** (150-316 mV) came from the trapezoidal rule, not the
+  circuit: see the whole-modulator entry on CI time.
+
+## DAC units, trim array, logic
+- **A dac1 sample gave +0.23 % (and -0.29 % at a tighter tolerance): the solver, not mismatch.** Cause: with one
+  shared fixture for the seven units the operating point did not converge tightly on the summed current. Fix: each
+  unit its own fixture and two operating points (all d = 0, all d = 1); sigma 0.051 -> 0.031 %.
+- **DAC rise/fall delay mismatch 14 ps at tt, 27 ps at ss_cold.** Fix: one predriver PMOS 4 -> 5 um (< 3 ps).
+- **dac1 at ss_cold: some samples settled on a false operating point** (rails off by 120 mV, step 7 % low) that passed
+  the old checks. Fix: rshunt = 1e15 and a check that each unit's d = 1 current mirrors its d = 0 current.
+- **Logic bench: a broken design hit the cycle limit and printed no figure** (a crash, not a catch). Fix: bounded waits
+  of 1500 cycles and a 400k-cycle limit, so a broken design prints its failure count.
+- **logic bench: /usr/bin/vvp is Icarus 12 and can't run Icarus 13's output.** Fix: the bench uses the vvp beside the
+  iverilog that it ran.
+
+## Whole modulator
+- **The operating point of the whole modulator did not converge** (the simulator wandered through 'vmax' warnings for
+  minutes, and a failed operating point would leave the latches undefined). Fix: every run starts at power-up with no
+  operating point (uic), supplies, rails and bias ramping from 0 in 100 ns; measurement windows begin 50 cycles later.
+- **10.6 s of CPU a cycle with the first-cut blocks (1899 transistors).** Cause: PSP transistors through OSDI cost
+  about 50-75 us each a time step whatever their size, and ngspice drops trtol to 1 when d_cosim is present. Fix:
+  KLU and xtrtol = 7 (same codes and states to 1 mV over a 20-cycle start-up, 1.55x faster); DAC units, trim arrays,
+  retime and comparators cut to fewer transistors (see README, Cost).
+- **'Timestep too small' at 322 ns with a 0.2 ns maximum step** (whole modulator, tt, start-up). Cause: the opamps
+  wake from 0 V during the power-up with fast edges around; the coarser step left the Newton iterations too far
+  from the solution at one step. Fix then: back to 0.1 ns (the kit notes' range); the 40-cycle start-up then runs.
+  Later fix (below): 0.1 ns steps only through the start-up.
+- **CI did not finish in its 7200 s** (the run of commit c8c7f44). Cause: about 5.4 s of CPU a cycle with 0.1 ns steps
+  (6.5 s in steady state, 144 time points and 540 Newton iterations a cycle, 86 % of it in the PSP model loads), and
+  the 1128-cycle spectrum alone near 100 minutes. Tried, in a 20- to 60-cycle copy of the tt deck (Newton iterations
+  counted by ngspice's rusage): trapezoidal integration with 1 ns steps and trtol 15, 2.3x fewer iterations, but a
+  lone StrongARM on a slow ramp then decided wrongly: clocked, decisions flipped at random from 25 mV below the
+  threshold; self-timed, the output chattered over 150-316 mV around a 257 mV threshold, where Gear with 10 ps steps
+  and reltol 1e-4 trips once each way at 271/265 mV. The trapezoidal rule does not damp the latch's fast
+  regenerative mode. Gear with 0.5 ns and trtol 15 stopped at 243 ns. Fix: Gear with steps of at most 1 ns (the lone
+  comparator decides as the 10 ps reference does, clocked and self-timed; 1.4x fewer iterations than 0.1 ns), 0.1 ns
+  through the start-up (next entry), and shorter records where the specification leaves the length free (sine
+  record 128 cycles, start-up bench 90).
+- **Gear with 1 ns steps: 'timestep too small' in the start-up** (tt 194 ns, ss_cold 325 ns; reproduced at tt from a
+  copy that saves every node from 190 ns). Cause: at the still-low supply (the host's 1 ohm and 100 nF give a 100 ns
+  time constant) the middle comparator regenerated slowly, 2.5 ns after CLK rose, and a 0.3 ns step across that
+  regeneration left Newton no way back; more iterations a point (itl4 40 or 100) stopped at the same time, and rshunt
+  1e12 alone did not help. Fix: a bench-side 0-V PWL source with a corner every 0.1 ns holds the steps at 0.1 ns
+  through the start-up (60 cycles).
+- **Trim bench at tt, Gear with 1 ns steps after the start-up: 'timestep too small' at 1.24 us**, in test mode,
+  mid-ramp, with SA1/SA7 cycling self-timed every 2.7 ns (about 230 time points a cycle there); at ff_cold at 1.80 us;
+  the ss_hot and ss_cold runs ran through. Not fixed: a 0.1 ns limit for the whole run costs about 1.5x the CPU,
+  which CI's time does not allow; the trim rows are listed in signoff/pending with this reason.
+  Later (design runs of 2026-12-21, whole trim bench from power-up): steps of at most 0.5 ns stopped the same way at
+  1.42 us (tt), 0.2 ns at 1.84 us (tt) and 2.15 us (ff_cold, after 3789 s of CPU). Fix: the trim bench takes steps
+  of at most 0.1 ns for its whole run; the conversion benches keep 1 ns.
+- **Trim bench at ff_cold: 'timestep too small' at 461 ns**, 56 ns after TEST_RC rises (verification run of
+  .ci/run). Cause: not yet found; the self-timed SA1/SA7 oscillate fastest at ff_cold. Next: reltol = 1e-4 in the
+  test-mode run, as the kit notes advise. Listed in signoff/pending (rc_inferred, rc_trimmed).
+- **CI failed after 6609 s** (the run of commit 3838488): SIGNOFF FAIL on the specification; the part of its output on
+  record does not name the failing row. Taken as the cause: the four dc runs, at a lower priority than the spectrum
+  and trim runs, were the only runs left at 104 minutes in the verification run of 20fe287 (39 CPU-minutes each),
+  and their limit is 110 minutes, when that CI run ended. Underneath: cost. The start-up step limit (a
+  PWL source with a corner every 0.1 ns through 60 cycles) cost 470 time points a cycle against 94 with 1 ns steps
+  (design run of the startup bench at tt, 2026-12-21: 31,055 points in 90 cycles, 15.7 CPU-minutes alone): ngspice
+  cuts the step tenfold after every breakpoint and restarts at first order. Fix: no start-up limit. Gear with 1 ns
+  steps now runs through the start-up at all four corners (70-cycle design runs from power-up: 5661, 5488, 5756
+  and 6006 points at tt, ss_hot, ss_cold and ff_cold; 245-273 s each with five runs at once), where the earlier
+  comparator (0.85 ns self-timed loop) stopped at 194 ns. Tried and dropped: a clock with smooth edges and no
+  breakpoints (a tanh of a sine, 100 ps 10-90 %) stopped with 'timestep too small' at 206 ns, and at 421 ns behind a
+  smooth start-up limit (a 1 pF capacitor on a 0.87 GHz sine until 400 ns, 0.1 ns steps by the truncation error,
+  40 % more points over 70 cycles): the clock source's breakpoints are kept.
+- **Test mode: SA1/SA7 trip 20-70 mV beyond the ladder's threshold in the whole modulator** (ss_cold, design runs of
+  2026-12-21 with x1, SA1/SA7 outputs and SA7's four sampled gates saved, 0.1-0.2 ns steps, to 1.6 us). SA7 tripped
+  at +39, +42, +49, +56 mV over its 257.1 mV threshold on four successive up-ramps and released at +2 to +28 mV;
+  SA1 mirrored this (-42 to -58 mV). This, not a loop delay, is the 16.5 ns 't_rev' of the trim bench at ss_cold and
+  the lengthening of the half-ramps over a run (146 -> 153 ns). At the trip the sampled gates are balanced (the
+  comparator decides right on what it holds), but the gate of the lower input, near 0.47-0.53 V, holds 25-48 mV
+  above its source: each precharge kicks the gates up by about 60 mV, and in the self-timed loop's 1.3 ns sampling
+  window that gate relaxes with about 2.2 ns (its TG near mid-rail at 1.08 V: the NMOS source at 0.48 V with body
+  effect, the PMOS below its threshold); the upper gate, near 0.7 V, tracks within 2-7 mV. A lone SA7 with the same
+  tap TGs behind 200 ohm on a 4.3 mV/ns ramp shows only a symmetric delay (+15/-19 mV at ss_cold), so that bench
+  does not reproduce it. Tried in the whole modulator at ss_cold (to 1 us): a fast NAND pull-up with a slower
+  pull-down (longer sampling window; pull-down L 2 and 4 um), and sampling TGs of 6/8 um: trips still +22 to +72 mV.
+  Not fixed; the trim rows stay in signoff/pending with this cause. Next: boost the sampling TGs of SA1/SA7 or move
+  the x1 tap common mode away from mid-rail, and a lone-comparator bench with the modulator's kick paths.
+- **sqndr_typical 65.41 dB at tt, below its 66 dB row** (design run of the spectrum bench of 2026-12-21 with steps of
+  at most 1 ns from power-up, schematic), where the verification run of 20fe287 (0.1 ns steps through the first 60
+  cycles, 1 ns after) gave 67.08 dB: the same circuit and the same steady-state step limit from a different start
+  state. Peak 3.60 LSB, no overload, 3.30 mW. The largest in-band bins lie at the band edge (bins 14 and 15 of 16,
+  -73.7 and -72.5 dB from the signal) and at bin 1 (-76.2 dB). The model (model/larmod_model.py, the same
+  estimator: 1024 codes, Hann, sine at bin 5) gives 67.95 dB mean with 0.33 dB standard deviation over 40
+  consecutive records, and 70.84 dB over one 40960-code record: the 1024-code estimate reads about 3 dB below a
+  long record (the Hann main lobe takes noise from above the band edge into bins 15-16), which the plan's budget
+  (SQNR >= 72 in long records) did not count. The transistor loop reads 0.9-2.5 dB below the model on the same
+  estimator; cause not found. The model points at loop delay: with the flop-to-DAC delay t_cq at 0.5 and 1.0 ns
+  instead of 0.15 ns, the same estimator gives 66.57 and 66.17 dB (12 records each) and the quantizer peak rises from
+  3.48 to 3.65 and 3.69 LSB, near the transistor peaks (3.54-3.60 LSB at tt); a 100 MHz integrator-1 loop gives
+  66.77 dB. Next: measure the transistor loop's delay from CLK fall to the DAC edges and re-derive kd with it, and
+  look at the comparators' sampled-gate memory (test-mode entry above). Not fixed: the row fails CI (a row once met fails when missed). A spectrum with steps
+  of at most 0.5 ns (the kit notes: check a step by halving it) was started to see whether the 1 ns step adds
+  in-band error, and stopped after an hour to leave CI's verification run the machine: not checked.
