@@ -4,7 +4,7 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 BUILD := build
 
-.PHONY: all logic test pytest signoff pending coefficients clean
+.PHONY: all logic test pytest signoff pending coefficients trim clean
 all: logic
 
 logic: $(BUILD)/logic/larmod_logic.vvp
@@ -19,9 +19,8 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; a FAIL stops make; OPEN (all failures pending) and PASS go on.
-# Twice the cores and one: signoff starts its runs in the order of the rows, and the longest ones, the 1089-cycle
-# spectrum (ninth) and the four 340-cycle trim runs (after the four start-up runs), then start at once; they run at
-# normal priority and the others under nice, so the long ones keep whole cores.
+# Twice the cores and one: signoff starts its runs in the order of the rows, so the 1089-cycle spectrum (ninth) then
+# starts at once; it runs at normal priority and dc, sine and startup under nice, so it keeps a whole core.
 JOBS ?= $(shell echo $$(( 2 * $$(nproc) + 1 )))
 signoff: all
 	@set -e; for cfg in signoff/*.toml; do \
@@ -35,6 +34,12 @@ pending:
 # the loop coefficients with the real delays (model; about 4 minutes on 2 cores)
 coefficients:
 	cd model && $(PYTHON) derive_coefficients.py
+
+# test mode end to end at the four corners, for the record (bench trim_record: 50-80 CPU-minutes a corner, not in CI)
+trim: all
+	@set -e; for corner in tt ss_hot ss_cold ff_cold; do \
+	  signoff sim signoff/larmod.toml trim_record --corner $$corner --out $(BUILD)/signoff/trim.$$corner; \
+	done
 
 clean:
 	rm -rf $(BUILD)

@@ -190,7 +190,7 @@ def chosen_trim():
 CLK_DELAY = 2e-9          # first CLK rise in benches/modulator.sp
 START = 40                # cycles from power-up (t = 0) before any measurement window (see the startup bench)
 DC_PER = 160              # cycles at each DC level: 32 to settle, 128 averaged (the specification's row)
-SINE = (80, 128)          # settle from power-up (start-up 50-61 cycles), record: a whole period of the sine at bin 1
+SINE = (80, 64)           # settle from power-up: with the sine on, ss_cold recovers by cycle 78; record: one period at the band edge
 SPECTRUM = (64, 1024)     # 40 of start-up and 24 in the loop: the spectrum sets CI's wall time
 TRIM_START = 60           # TEST_RC rises once the start-up is over at every corner (0.50-0.61 us, startup bench)
 TRIM_CYCLES = 280         # test mode: arming, a first ramp and 16 half-ramps; at ss_cold the 17th reversal came at 3.08 us

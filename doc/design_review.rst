@@ -1,8 +1,8 @@
 Design review of the plan
 =========================
 
-The plan (architecture.md) was reviewed before any circuit, and a second time by reading the plan and the
-specification (the cases S1 and S2, filed as an issue). This table keeps each failing case in the project's terms:
+The plan (architecture.md) was reviewed before any circuit (R1-R11), and its test mode twice more by reading the
+plan and the specification (R12-R16; R12 and R13 were also filed as an issue). This table keeps each failing case in the project's terms:
 its severity, the fix or the reason for none, and the test or run that covers it. "Later" names the part that
 brings the test; until then the row stands in signoff/pending.
 
@@ -21,7 +21,8 @@ brings the test; until then the row stands in signoff/pending.
      - blocks rc_inferred, rc_trimmed
      - SA1/SA7 self-timed in test mode (strongarm ``self`` = ``test``); the test latch drives DAC1 unit 4 directly,
        with no flop between them (retime).
-     - trim bench at every corner (rc_inferred, rc_trimmed). Later (model issue): model sweep of N against RC.
+     - trim bench at every corner (``make trim``; out of CI for its cost, so rc_inferred and rc_trimmed stand in
+       signoff/pending). Later (model issue): model sweep of N against RC.
    * - R2
      - DAC2/DAC3 units drawn as long 1.5 um strips are RC lines that filter the one-cycle differentiator pulse;
        one-instance strips hide it in ngspice.
@@ -43,18 +44,18 @@ brings the test; until then the row stands in signoff/pending.
      - Self-timed StrongARM with no fixed window; the count is taken between reversals so additive delays enter
        only as a characterised constant (see S1). The self-timed loop runs at 2.7 ns (tt), not at 1 GHz: at 0.85 ns
        the evaluation kick stayed on the sampled gates and moved the trip points by 20-70 mV (doc/failures.md).
-     - trim bench at every corner. Later: crossings run.
+     - trim bench at every corner (``make trim``). Later: crossings run.
    * - R5
      - In test mode all seven DAC1 units load the virtual ground; finite GBW steals slope (4-5 %).
      - blocks rc_inferred, rc_trimmed
      - The six idle units are tri-stated (dacunit ``en`` = NOT test); only unit 4 loads the node.
-     - trim bench at ss_hot.
+     - trim bench at ss_hot (``make trim``).
    * - R6
      - The test latch toggles in normal mode, so the first counted half-ramp is partial.
      - blocks rc_inferred when TEST_RC rises mid-conversion
      - Latch preset while TEST_RC = 0 (retime); the count starts at the first reversal after arming.
-     - trim bench enters test mode from a running conversion; logic bench cases (entry mid-ramp, TEST_RC rising
-       mid-conversion).
+     - trim bench enters test mode from a running conversion (``make trim``); logic bench cases (entry mid-ramp,
+       TEST_RC rising mid-conversion).
    * - R7
      - D registered from the SR latches races the next decision.
      - margin (silicon)
@@ -65,7 +66,7 @@ brings the test; until then the row stands in signoff/pending.
      - margin; logic_reset
      - Arm only on a synchronised 0->1 after >= 2 cycles at 0; TCOUNT = 0 unless valid; D has no reset; the
        datasheet asks the host to hold TEST_RC low at power-up.
-     - logic bench case (power-up with TEST_RC = 1 then 0). Later: the Icarus reset test (logic_reset row).
+     - logic bench case (power-up with TEST_RC = 1 then 0); the Icarus reset test (logic_reset row).
    * - R9
      - A DAC1 allocation of 0.14 % per resistor equals the row limit.
      - margin on model_sndr
@@ -82,20 +83,53 @@ brings the test; until then the row stands in signoff/pending.
    * - R11
      - Input and trim switches at the 0.6 V virtual ground lose their overdrive at ss_cold 1.08 V.
      - margin on dc_code_error
-     - swunit: PMOS with its n-well at the summing node plus a small NMOS, <= 350 ohm at ss_cold; the same switch,
+     - swunit: one PMOS with its n-well at the summing node, <= 350 ohm at ss_cold; the same switch,
        always on, in every DAC1 unit (Rin/Ru holds at every corner).
      - dc bench at ss_cold. Later: crossings run.
-   * - S1
-     - Counting only in-window cycles locks to CLK when a half-ramp lasts a whole number of cycles (e.g. RC1 16.0 ns
-       with 2 ns overshoot): N = 144 or 160 where 153.6 is right, up to 6 % error, not monotonic.
+   * - R12
+     - Counting only the cycles with x1 inside the window locks to CLK when a half-ramp lasts a whole number of
+       cycles (RC1 16.0 ns with 2 ns of overshoot and return): N = 144 or 160 where 153.6 is right, up to 6 %
+       error, and the count is not monotonic. Also filed as case 1 of the issue on the second plan review.
      - blocks rc_inferred, rc_trimmed
-     - Count every CLK cycle from the first reversal to the 17th (rtl/larmod_logic.sv) and subtract the
-       characterised reversal delay, 16 x 2 t_rev, in the formula (model/measure.py: rc_from_count).
-     - logic bench case with 9.6-cycle half-ramps; trim bench at every corner. Later: fine RC sweep in the model.
-   * - S2
+     - Every CLK cycle between two synchronised reversals 16 half-ramps apart is counted (rtl/larmod_logic.sv),
+       and the characterised reversal delay, 16 x 2 t_rev, is taken out in the formula (model/measure.py:
+       rc_from_count).
+     - logic bench: 9.6-cycle half-ramps give 153 or 154, and a sweep of half-ramps from 9.00 to 11.00 cycles in
+       0.05 steps stays within one count of 16 x the half-ramp and monotonic (tb/larmod_logic_tb.sv). Later (test
+       mode issue): trim bench at every corner in CI; fine RC sweep in the model.
+   * - R13
      - Comparator offsets of SA1 and SA7 move the ramp span by the same error in all 16 half-ramps: at 5 mV sigma
-       each, 1.4 % of RC per sigma, against the 3 % and 5 % rows.
-     - blocks rc_inferred, rc_trimmed (on mismatch)
-     - Not fixed in this cut (still open): the fix (swap SA1/SA7 input and reference pairs on half the half-ramps)
-       changes the flash and the logic.
-     - signoff/pending row S2; cmp bench prints the offset sigma (stretch row).
+       each, 1.4 % of RC per sigma, against the 3 % and 5 % rows. Also filed as case 2 of the issue on the second
+       plan review.
+     - blocks rc_inferred, rc_trimmed on mismatch
+     - Not built yet: CHOP (swap the signal and reference pairs of SA1 and SA7 and their outputs after every second
+       reversal) changes the flash, retime and the logic. The offset itself is measured: cmp bench, 4.92 mV sigma
+       over 30 seeds at tt.
+     - signoff/pending (review_R13). Later (test mode issue): model and logic bench with opposite offsets, a
+       transistor trim case with opposite offsets.
+   * - R14
+     - A CHOP toggle turns each comparator's stored decision into its opposite, so the test latch sees set and
+       reset together and may misfire: one misfire reads RC 9.7 % low.
+     - blocks rc_inferred, rc_trimmed once CHOP is built
+     - Not built yet: the sequencer blanks the latch's set and reset for one cycle and toggles CHOP inside the
+       blank, two or three cycles after a reversal. retime's test latch already has the blank input in the plan's
+       port list.
+     - signoff/pending (review_R14). Later: logic bench (blank and CHOP order), trim bench with every toggle.
+   * - R15
+     - When test mode starts with x1 beyond the top trip point (after an overload, or one entry in ten at -3 dBFS)
+       the first reversal comes at once and the first counted half-ramp is long: up to +3.7 %.
+     - blocks rc_inferred after an overload
+     - Not built yet: the count runs from the second reversal after arming to the 18th (the logic of this cut
+       counts from the first to the 17th).
+     - signoff/pending (review_R15). Later: logic bench with entry beyond each trip point; trim bench entering
+       from a running -3 dBFS conversion.
+   * - R16
+     - The reversal delay t_rev spreads over the corners by twice its allotment; at ff_cold the count error reaches
+       the 3 % limit before the tap switches are counted.
+     - margin on rc_inferred
+     - t_rev is characterised at tt (4.0 ns, benches/larmod_bench.py) and subtracted. Not built yet: the table of
+       t_rev over supply and temperature at typical process for the tester. The whole-modulator trim runs showed
+       a larger effect than the delay spread: SA1 and SA7 trip 20-70 mV beyond the ladder thresholds in test mode
+       outside tt (doc/failures.md).
+     - signoff/pending (rc_inferred, rc_trimmed). Later: trim bench at every corner with its t_rev entry printed;
+       t_rev table in the datasheet.

@@ -157,3 +157,17 @@ Each failure met while designing: what was seen, its cause, the fix, and the run
   look at the comparators' sampled-gate memory (test-mode entry above). Not fixed: the row fails CI (a row once met fails when missed). A spectrum with steps
   of at most 0.5 ns (the kit notes: check a step by halving it) was started to see whether the 1 ns step adds
   in-band error, and stopped after an hour to leave CI's verification run the machine: not checked.
+- **Relaxed solver tolerances for speed stop with 'timestep too small'** (design runs of 2026-12-21: the startup deck
+  at tt, 70 cycles from power-up, five runs at once, rusage of each). Defaults (Gear, reltol 1e-3, chgtol 1e-14,
+  trtol 7): 295 s, 5662 accepted and 1347 rejected points, 27,523 Newton iterations. chgtol 1e-13 ran through in
+  216 s (3279 points); chgtol 1e-13 with trtol 14, chgtol 3e-13 and chgtol 1e-12 stopped with 'timestep too small'
+  at 537, 164 and 482 ns; chgtol 1e-12 with trtol 14 ran through in 153 s; reltol 2e-3 and trtol 14 alone gave 257
+  and 259 s. Cause: larger steps across the comparators' regeneration leave Newton no way back, as with the 0.2-0.5 ns
+  step limits before. The same setting passes or fails by chance, so a faster setting needs runs at every corner
+  and every bench before it can stand. Kept: the default tolerances. Removing the logic (d_cosim and its bridges)
+  saved only 2 %, so the events of the logic are not what costs.
+- **No-overload bench at the band edge with 60 settle cycles: 4 overloads, peak 4.67 LSB at ss_cold** (sine bench,
+  schematic, design run of 2026-12-21, the record cut to one period at 1.5625 MHz to save CPU). Cause: the -3 dBFS
+  sine is on from power-up, and with it the start-up at ss_cold ends only near cycle 78 (x2 pinned at -11 LSB to
+  cycle 50, then a swing to -5 and +4.5 LSB), where a zero input settles by cycle 50. Fix: 80 settle cycles before the
+  64-cycle record.
