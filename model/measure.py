@@ -66,20 +66,23 @@ def peak_lsb(x2, fsq=FSQ):
 def sqndr_db(levels, bin_, osr=OSR, lobe=2):
     """In-band signal to noise and distortion of a coherent record (sine of `bin_` whole periods).
 
-    Hann window; the signal is the bins bin_ +- lobe; the in-band noise is the other bins 1..N/(2 osr), scaled up
-    for the bins that the signal took."""
+    Hann window; the signal is the bins bin_ +- lobe. The in-band noise is the other bins 1..N/(2 osr), and the bins
+    that the signal took are given the mean of the two bins just outside its lobe. The shaped noise rises as f^4
+    across the band, so a band average put into the signal's bins would overstate it (by 1.5 dB at bin 5 of 1024)."""
     x = np.asarray(levels, dtype=float)
     n = x.size
     band = n // (2 * osr)
     if n < 64 or not np.all(np.isfinite(x)):
         raise ValueError("need a record of at least 64 finite samples")
-    if not lobe < bin_ <= band - lobe - 1:
-        raise ValueError(f"signal bin {bin_} must lie inside the band 1..{band} with room for its lobe")
-    spec = np.abs(np.fft.rfft((x - x.mean()) * np.hanning(n))) ** 2
-    sig_bins = set(range(bin_ - lobe, bin_ + lobe + 1))
+    if not lobe + 1 < bin_ <= band - lobe - 1:
+        raise ValueError(f"signal bin {bin_} must lie inside the band 1..{band} with room for its lobe and a bin each side")
+    hann = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(n) / n)     # periodic: a coherent tone stays in its three bins
+    spec = np.abs(np.fft.rfft((x - x.mean()) * hann)) ** 2
+    sig_bins = range(bin_ - lobe, bin_ + lobe + 1)
     noise_bins = [k for k in range(1, band + 1) if k not in sig_bins]
-    sig = spec[sorted(sig_bins)].sum()
-    noise = spec[noise_bins].sum() * band / len(noise_bins)
+    sig = spec[list(sig_bins)].sum()
+    under_signal = len(sig_bins) * (spec[bin_ - lobe - 1] + spec[bin_ + lobe + 1]) / 2
+    noise = spec[noise_bins].sum() + under_signal
     if sig <= 0 or noise <= 0:
         raise ValueError("no signal or no noise in the band")
     return 10 * math.log10(sig / noise)

@@ -81,6 +81,50 @@ def test_sqndr_known_answer():
     assert m.sqndr_db(sine + noise * math.sqrt(2), bin_) == pytest.approx(expected - 3.01, abs=1.0)
 
 
+def shaped_noise_record(seed, n=1024, bin_=5, a=0.7, sigma=1e-2):
+    """A coherent sine plus white noise through (1 - z^-1)^2, the second-order NTF, filtered circularly so that the
+    record holds whole periods of it; returns the record and its SQNDR by the exact in-band power of that shape
+    over bins 1..n/(2 OSR)."""
+    white = np.random.default_rng(seed).normal(0, sigma, n)
+    shaped = white - 2 * np.roll(white, 1) + np.roll(white, 2)
+    k = np.arange(1, n // (2 * m.OSR) + 1)
+    inband = 2 / n * sigma ** 2 * np.sum((2 * np.sin(np.pi * k / n)) ** 4)
+    return a * np.sin(2 * np.pi * bin_ * np.arange(n) / n) + shaped, (a ** 2 / 2) / inband
+
+
+def test_sqndr_shaped_noise_unbiased():
+    # the bench's case: bin 5 of 1024, noise rising as f^4; the mean noise-to-signal over many records must match
+    # the known in-band power within 0.5 dB (a band average put into the signal's bins read 1.5 dB low here)
+    ratios, expected = [], None
+    for seed in range(200):
+        x, expected = shaped_noise_record(seed)
+        ratios.append(10 ** (-m.sqndr_db(x, 5) / 10))
+    assert 10 * math.log10(1 / np.mean(ratios)) == pytest.approx(10 * math.log10(expected), abs=0.5)
+
+
+def test_sqndr_white_noise_unbiased_at_the_bench_bin():
+    # white noise at bin 5 of 1024: the signal's bins take the noise of their neighbours, so no bias either way
+    n, bin_, a, sigma = 1024, 5, 0.7, 1e-3
+    t = np.arange(n)
+    ratios = []
+    for seed in range(200):
+        noise = np.random.default_rng(seed).normal(0, sigma, n)
+        ratios.append(10 ** (-m.sqndr_db(a * np.sin(2 * np.pi * bin_ * t / n) + noise, bin_) / 10))
+    expected = (a ** 2 / 2) / (sigma ** 2 / m.OSR)
+    assert 10 * math.log10(1 / np.mean(ratios)) == pytest.approx(10 * math.log10(expected), abs=0.3)
+
+
+def test_sqndr_tone_beside_the_signal_counts():
+    # a spur 40 dB below the signal at bin 12 is in band: SQNDR cannot exceed 40 dB; at bin 40 it is out of band
+    n, t = 1024, np.arange(1024)
+    x = 0.7 * np.sin(2 * np.pi * 5 * t / n) + 0.007 * np.sin(2 * np.pi * 12 * t / n)
+    x += np.random.default_rng(3).normal(0, 1e-6, n)
+    assert m.sqndr_db(x, 5) == pytest.approx(40.0, abs=0.5)
+    y = 0.7 * np.sin(2 * np.pi * 5 * t / n) + 0.007 * np.sin(2 * np.pi * 40 * t / n)
+    y += np.random.default_rng(3).normal(0, 1e-6, n)
+    assert m.sqndr_db(y, 5) > 80
+
+
 def test_sqndr_rejects_bad_input():
     with pytest.raises(ValueError):
         m.sqndr_db(np.zeros(32), 1)
@@ -88,6 +132,8 @@ def test_sqndr_rejects_bad_input():
         m.sqndr_db(np.sin(np.arange(1024)), 40)      # bin outside the band
     with pytest.raises(ValueError):
         m.sqndr_db(np.full(1024, np.nan), 5)
+    with pytest.raises(ValueError):
+        m.sqndr_db(np.sin(2 * np.pi * 3 * np.arange(1024) / 1024), 3)   # no clean bin below the lobe
 
 
 def test_count_from_reversals():
