@@ -4,7 +4,7 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 BUILD := build
 
-.PHONY: all logic test pytest signoff pending coefficients trim clean
+.PHONY: all logic conversion test pytest signoff pending coefficients trim clean
 all: logic
 
 logic: $(BUILD)/logic/larmod_logic.vvp
@@ -12,6 +12,10 @@ logic: $(BUILD)/logic/larmod_logic.vvp
 $(BUILD)/logic/larmod_logic.vvp: rtl/larmod_logic.sv
 	mkdir -p $(BUILD)/logic
 	$(IVERILOG) -g2012 -o $@ rtl/larmod_logic.sv
+
+# a short conversion at tt: the whole modulator from power-up, 90 cycles (about 6 CPU-minutes)
+conversion: all
+	signoff sim signoff/larmod.toml startup --corner tt --out $(BUILD)/signoff/conversion
 
 test: pytest signoff pending
 

@@ -10,6 +10,7 @@ A failed simulation, a missing or garbled data file or a measurement that can't 
 """
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -56,10 +57,12 @@ def simulate(name, body, minutes=60):
     folder = Path(env("SIGNOFF_DIR"))
     deck = folder / f"{name}.sp"
     deck.write_text(f"* {name}: Larmod bench deck, written by benches/larmod_bench.py\n{body}\n.end\n")
+    cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
                           timeout=minutes * 60)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
+    print(f"cpu_s_{name} = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_before:.1f}")
     lags = cosim_lags(log)
     bad = [line for line in log.splitlines() if ERROR.search(line) and not REVERSAL.search(line)]
     if done.returncode != 0 or bad:
