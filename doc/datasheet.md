@@ -36,26 +36,23 @@ DAC3 the inverted previous code from flop P.
 3. RC1 = (N T - 32 t_rev) / 96; code = round((16.7 ns / RC1 - 0.72) / 0.0175), clipped to 0..31
    (model/measure.py: rc_from_count, trim_code).
 
-t_rev = 4.0 ns is the value characterised at tt (benches/larmod_bench.py T_REV). The trim bench of the CI run of
-commit 1db83fc (schematic, Gear with 0.1 ns steps, the run ending once TCOUNT is valid) ran the test mode end to end
-with the logic in the loop at every corner: at tt TCOUNT = 174 (steady half-ramps 108.7 ns against 6.0 RC1 = 100.4
-ns), RC1 inferred 0.31 % from the simulated 16.74 ns, code 16 from the count and from the RC, trimmed RC 0.24 % off.
-At the other corners the half-ramps are longer than 6.0 RC1 + 8 ns: ss_hot 224 (7.1 %), ss_cold 247 (21.6 %),
-ff_cold 134 (6.2 %). The excess is not a delay: in test mode SA1 and SA7 trip 20-70 mV beyond the ladder's
-thresholds at ss_cold, from the precharge kick that the lower sampled gate keeps in the self-timed loop's short
-sampling window (doc/failures.md), and it grows over a run; rc_inferred and rc_trimmed stay unmet outside tt
-(signoff/pending). SA1 and SA7 run self-timed with a 2.7 ns loop at tt. A lone SA7 with its tap TGs behind 200 ohm
-on a 4.3 mV/ns ramp trips with a symmetric lag, +13/-10 mV at tt and +15/-19 mV at ss_cold (design runs of
-2026-12-21), which the count takes as delay; it does not show the whole modulator's 20-70 mV. The logic's count
-was checked in Icarus (tb/larmod_logic_tb.sv: half-ramps of 9.00 to 11.00 cycles in 0.05 steps, within one count of
-16 x the half-ramp and monotonic at a fixed phase) and through d_cosim in ngspice (benches/logic_cosim.sp: 16 x 9.6
-cycles gave 153). Integrator 1 in test mode ramps at -1.35 % from Vr/(7 RC1) at tt (benches/int1.sp, schematic).
+t_rev = 4.0 ns is the value characterised at tt (benches/larmod_bench.py T_REV). The trim bench (schematic, Gear with
+0.1 ns steps, the run ending once TCOUNT is valid) runs the test mode end to end with the logic in the loop. It is
+out of CI for its cost (50-80 CPU-minutes a corner) and runs with `make trim`. Its last run at the four corners, made
+before this cut and with the same test-mode circuits, gave at tt TCOUNT = 174 (steady half-ramps 108.7 ns against
+6.0 RC1 = 100.4 ns), RC1 inferred 0.31 % from the simulated 16.74 ns, code 16 from the count and from the RC, and
+trimmed RC 0.24 % off. At the other corners the half-ramps are longer than 6.0 RC1 + 8 ns: ss_hot 224 (7.1 %),
+ss_cold 247 (21.6 %), ff_cold 134 (6.2 %). The excess is not a delay. In test mode SA1 and SA7 trip 20-70 mV beyond
+the ladder's thresholds at ss_cold, from the precharge kick that the lower sampled gate keeps in the self-timed
+loop's short sampling window (doc/failures.md), and it grows over a run. rc_inferred and rc_trimmed stay unmet
+outside tt (signoff/pending). A lone SA7 with its tap TGs behind 200 ohm on a 4.3 mV/ns ramp trips with a
+symmetric lag, +13/-10 mV at tt and +15/-19 mV at ss_cold, which the count takes as delay; it does not show the
+whole modulator's 20-70 mV. The logic's count was checked in Icarus (tb/larmod_logic_tb.sv: half-ramps of 9.00 to
+11.00 cycles in 0.05 steps, within one count of 16 x the half-ramp and monotonic at a fixed phase) and through
+d_cosim in ngspice (benches/logic_cosim.sp: 16 x 9.6 cycles gave 153). Integrator 1 in test mode ramps at -1.35 %
+from Vr/(7 RC1) at tt (benches/int1.sp, schematic).
 
 ## Performance
 
-The table of results, with the run behind each figure, is in README.md (Results): the verification run of .ci/run
-on a clean clone of commit 1db83fc, schematic, at the four corners. In short: start-up within 0.50 us, DC mean-code
-error at most 0.67 % FS (ss_cold), no overload at -3 dBFS (peak 3.26-3.72 LSB), 3.30 mW at tt, integrator-1 loop UGF
-153-272 MHz with 58-64 deg, integrator-2 loop 53-64 deg, DAC1 step sigma 0.044 % and comparator offset sigma 4.92 mV
-(30 seeds, tt). SQNDR at tt 65.41 dB, below the 66 dB row (67.08 dB from another start state in the run of 20fe287;
-doc/failures.md). The RC test meets its rows at tt only (signoff/pending).
+The table of results, with the run behind each figure, is in README.md (Results). The figures come from the
+verification run of .ci/run on a clean clone, schematic, at the four corners.

@@ -154,7 +154,8 @@ Each failure met while designing: what was seen, its cause, the fix, and the run
   instead of 0.15 ns, the same estimator gives 66.57 and 66.17 dB (12 records each) and the quantizer peak rises from
   3.48 to 3.65 and 3.69 LSB, near the transistor peaks (3.54-3.60 LSB at tt); a 100 MHz integrator-1 loop gives
   66.77 dB. Next: measure the transistor loop's delay from CLK fall to the DAC edges and re-derive kd with it, and
-  look at the comparators' sampled-gate memory (test-mode entry above). Not fixed: the row fails CI (a row once met fails when missed). A spectrum with steps
+  look at the comparators' sampled-gate memory (test-mode entry above). Fixed later by correcting the estimator, not the circuit (entry "The SQNDR estimator read 2-3 dB low"): the same
+  record reads 68.11 dB. A spectrum with steps
   of at most 0.5 ns (the kit notes: check a step by halving it) was started to see whether the 1 ns step adds
   in-band error, and stopped after an hour to leave CI's verification run the machine: not checked.
 - **Relaxed solver tolerances for speed stop with 'timestep too small'** (design runs of 2026-12-21: the startup deck
@@ -163,11 +164,32 @@ Each failure met while designing: what was seen, its cause, the fix, and the run
   216 s (3279 points); chgtol 1e-13 with trtol 14, chgtol 3e-13 and chgtol 1e-12 stopped with 'timestep too small'
   at 537, 164 and 482 ns; chgtol 1e-12 with trtol 14 ran through in 153 s; reltol 2e-3 and trtol 14 alone gave 257
   and 259 s. Cause: larger steps across the comparators' regeneration leave Newton no way back, as with the 0.2-0.5 ns
-  step limits before. The same setting passes or fails by chance, so a faster setting needs runs at every corner
-  and every bench before it can stand. Kept: the default tolerances. Removing the logic (d_cosim and its bridges)
+  step limits before. The same setting passes or fails by chance: chgtol 1e-13, which ran through the 70 cycles,
+  stopped the same way in the dc bench at tt (362 ns) and ss_hot (883 ns). Kept: the default tolerances. Removing the logic (d_cosim and its bridges)
   saved only 2 %, so the events of the logic are not what costs.
 - **No-overload bench at the band edge with 60 settle cycles: 4 overloads, peak 4.67 LSB at ss_cold** (sine bench,
   schematic, design run of 2026-12-21, the record cut to one period at 1.5625 MHz to save CPU). Cause: the -3 dBFS
   sine is on from power-up, and with it the start-up at ss_cold ends only near cycle 78 (x2 pinned at -11 LSB to
   cycle 50, then a swing to -5 and +4.5 LSB), where a zero input settles by cycle 50. Fix: 80 settle cycles before the
   64-cycle record.
+- **The SQNDR estimator read 2-3 dB low** (model/measure.py sqndr_db, used by the spectrum bench and the model). Seen:
+  the 1024-code estimate sat about 3 dB below a long record of the same loop (entry above). Cause, two faults of
+  the estimator: np.hanning is the symmetric Hann window, so a coherent tone is not held in its three bins and leaks
+  into the whole band at about -80 dBc a bin; and the noise under the signal's five bins was taken as the band
+  average, although the shaped noise rises as f^4 and those bins hold about 2 % of it (1.5 dB at bin 5 of 1024).
+  On a sine with circularly shaped (1 - z^-1)^2 noise of known in-band power (tests/test_measure.py) the old
+  estimator read 75.1 dB for 95.6 dB. Fix: the periodic Hann window, and the signal's bins take the mean of the two
+  bins beside the lobe: 95.4 dB on the same records, and unbiased on white noise at the same bin. On the model
+  (16 records of 1024 codes, sine phase stepped, design run of 2026-12-21) the mean went from 67.3 to 69.8 dB, near
+  the 70.7-70.8 dB of long records. One 1024-code record still scatters by 2.4-2.8 dB (standard deviation over the
+  start phase), so the spectrum bench's figure is one draw; the 0.33 dB spread quoted above came from consecutive
+  records of one run, which repeat the noiseless loop's pattern, not from independent start states.
+- **The loop delay is 0.54 ns, not the 0.15 ns that the coefficients were derived for** (whole modulator at tt,
+  75 cycles, a design bench in a copy of the project, not committed: CLK fall to the DAC driver outputs 0.55 ns,
+  clkr rise 0.21 ns, flop outputs 0.38 ns; the middle comparator's sampled gates trail x2 by 0.30 ns and its TGs
+  open 0.31 ns after CLK rise, so the effective delay is 0.55 - 0.31 + 0.30 ns). The DAC line lags (0.91, 0.16,
+  0.37 ns for DAC1, DAC2, DAC3) match the model's. With the measured delay the model's mean SQNDR stays within
+  its scatter (66.9-67.5 dB on the old estimator from 0.15 to 1.0 ns), but the quantizer peak at the ss_hot opamp
+  speeds reaches 3.77 LSB at RC 0.95, over the 3.7 LSB target; a = 0.48 with c2 and kd unchanged (R12 12.5 kOhm)
+  holds 3.69 LSB in the model. Not applied yet: the transistor sine bench shows 3.05-3.64 LSB and no overload at
+  the four corners. The clock-to-DAC path (0.35 ns from clkr at tt) is also over the plan's 0.3 ns at ss_hot.
