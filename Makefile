@@ -4,7 +4,7 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 BUILD := build
 
-.PHONY: all logic conversion test pytest signoff pending coefficients trim clean
+.PHONY: all logic conversion test pytest signoff pending coefficients trim spectrum clean
 all: logic
 
 logic: $(BUILD)/logic/larmod_logic.vvp
@@ -23,8 +23,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; a FAIL stops make; OPEN (all failures pending) and PASS go on.
-# Twice the cores and one: signoff starts its runs in the order of the rows, so the 1089-cycle spectrum (ninth) then
-# starts at once; it runs at normal priority and dc, sine and startup under nice, so it keeps a whole core.
+# Twice the cores and one: signoff starts its runs in the order of the rows, and all of them then start at once.
 JOBS ?= $(shell echo $$(( 2 * $$(nproc) + 1 )))
 signoff: all
 	@set -e; for cfg in signoff/*.toml; do \
@@ -44,6 +43,10 @@ trim: all
 	@set -e; for corner in tt ss_hot ss_cold ff_cold; do \
 	  signoff sim signoff/larmod.toml trim_record --corner $$corner --out $(BUILD)/signoff/trim.$$corner; \
 	done
+
+# the SQNDR spectrum at tt, for the record (bench spectrum_record: 1089 cycles, 100-115 minutes, not in CI)
+spectrum: all
+	signoff sim signoff/larmod.toml spectrum_record --corner tt --out $(BUILD)/signoff/spectrum.tt
 
 clean:
 	rm -rf $(BUILD)

@@ -76,9 +76,10 @@ brings the test; until then the row stands in signoff/pending.
      - CI CPU over the 30-minute aim.
      - margin (CI time)
      - CPU of one cycle measured and recorded in README.md; Gear with 1 ns steps from power-up (a 0.1 ns start-up
-       limit made of breakpoints cost 5x); the trim bench out of CI (``make trim``); a one-period sine record;
-       long records run in the model. Not met: about 4.2 CPU-s a cycle against 1.5, and a CI run of about 107
-       minutes on 8 cores set by the spectrum (README.md, Cost; ci_budget in signoff/pending).
+       limit made of breakpoints cost 5x); the trim and spectrum benches out of CI (``make trim``, ``make spectrum``);
+       a one-period sine record; long records run in the model. Not met: about 4.2 CPU-s a cycle alone and 6.0-6.5
+       with the machine full, against 1.5; the spectrum ran 101.6 and over 115 minutes in two CI runs (README.md,
+       Cost; ci_budget in signoff/pending).
      - README.md (CPU a cycle, CI wall time).
    * - R11
      - Input and trim switches at the 0.6 V virtual ground lose their overdrive at ss_cold 1.08 V.

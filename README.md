@@ -28,8 +28,9 @@ Schematic figures: transistors with estimated wire loads, devices silent in tran
 verification run of `.ci/run` on a clean clone of commit 437ded2 (2026-12-21), `signoff run` of
 signoff/larmod.toml and signoff/larmod_int1.toml, benches as named. That run read sqndr_typical as 65.41 dB with
 the former SQNDR estimator, which was biased low (doc/failures.md). The 68.11 dB in the table is the corrected
-estimator of model/measure.py on the codes of that same spectrum run, and the simulation is deterministic, so the
-CI run of the commit after it repeats the same codes. The model figures are from
+estimator of model/measure.py on the codes of that same spectrum run. The spectrum is out of CI since the next
+verification run (commit 3193fde), where the same simulation did not finish within its 115 minutes, so the row
+stands in signoff/pending. The model figures are from
 `make coefficients` and the design runs named in doc/failures.md. Every conversion bench picks its trim code at its
 corner from a short RC simulation: tt 16 (RC1 16.74 ns at code 16), ss_hot 5 (20.54 ns), ss_cold 6 (20.07 ns),
 ff_cold 30 (13.46 ns).
@@ -40,7 +41,7 @@ ff_cold 30 (13.46 ns).
 | no_overload (0 cycles) | sine | 0 (peak 3.11 LSB) | 0 (3.42) | 0 (3.64) | 0 (3.05) | schematic |
 | power (<= 6 mW, tt) | dc | 3.30 mW | (2.72) | (2.72) | (3.83) | schematic |
 | startup (<= 2 us) | startup | 0.498 us | 0.492 | 0.502 | 0.498 | schematic |
-| sqndr_typical (>= 66 dB, tt) | spectrum | 68.11 dB (peak 3.60 LSB, 0 overloads) | | | | schematic |
+| sqndr_typical (>= 66 dB, tt) | spectrum (out of CI, `make spectrum`) | 68.11 dB (peak 3.60 LSB, 0 overloads) | | | | schematic |
 | opamp1 ugf MHz / pm deg / gain dB / cm_pm deg (>= 120 / 50 / 50 / 45) | ol1 | 214 / 60.4 / 64.9 / 54.8 | 153 / 63.8 / 60.0 / 53.4 | 232 / 61.4 / 67.0 / 53.5 | 272 / 58.1 / 66.8 / 53.3 | schematic |
 | opamp2 pm deg / cm_pm deg (>= 50 / 45) | ol2 | 57.9 / 57.5 | 63.7 / 52.9 | 61.7 / 55.7 | 53.2 / 56.0 | schematic |
 | dac1_step_sigma (<= 0.1 %) | dac1 | 0.044 % | | | | schematic, 30 seeds |
@@ -50,7 +51,7 @@ ff_cold 30 (13.46 ns).
 
 What is not yet met or built is listed in signoff/pending, which CI prints. The test mode runs end to end in the
 trim bench, which is out of CI for its cost (`make trim`); its last run met the RC rows at tt only
-(doc/datasheet.md).
+(doc/datasheet.md). The spectrum bench is out of CI for the same reason (`make spectrum`).
 
 ## Commands
 
@@ -59,8 +60,9 @@ trim bench, which is out of CI for its cost (`make trim`); its last run met the 
     make test        # pytest of the measurement code, then `signoff run` whole on every configuration in signoff/,
                      # then prints signoff/pending (what is not yet met)
 
-`make coefficients` re-derives the loop coefficients in the behavioural model (model/derive_coefficients.py), and
-`make trim` runs the test mode end to end at the four corners for the record.
+`make coefficients` re-derives the loop coefficients in the behavioural model (model/derive_coefficients.py).
+`make trim` runs the test mode end to end at the four corners and `make spectrum` the SQNDR spectrum at tt, both for
+the record and out of CI for their cost.
 
 The project needs `signoff`, the project's sign-off tool (on this machine's PATH), besides ngspice, Icarus Verilog
 and the IHP SG13G2 kit under $PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
@@ -76,11 +78,13 @@ CLK rises and 47 in the 1.4 ns after it falls, and about 4.9 Newton iterations a
 cycle. The flash is 447 of the 1001 transistors. Relaxed solver tolerances ran faster but stopped with 'timestep
 too small' by chance (doc/failures.md), so the defaults stay.
 
-CI on this 8-core machine (verification run of commit 437ded2, from a clean clone, 2026-12-21) took about 107
-minutes: `signoff run signoff/larmod.toml` 6095 s with 17 of its 83 runs at a time, then 224 s for
-signoff/larmod_int1.toml. The spectrum run alone lasted 101.6 minutes (97 CPU-minutes, 5.3 s a cycle with the
-machine full) and sets the wall time. The dc runs lasted up to 81 minutes, sine 43, startup 36, ol1 and ol2 4 and
-cmp 4.3 a sample, all sharing the cores under nice. From the next run on, each command bench prints the CPU of
-every ngspice run it makes (cpu_s_NAME in its command.log). This is over the plan's budget of 180 CPU-minutes and
-35 minutes (finding R10, ci_budget in signoff/pending), and on a 2-core machine the run would not finish in CI's
-120 minutes.
+CI on this 8-core machine (verification run of commit 437ded2, from a clean clone, 2026-12-21) took 105.5 minutes:
+`signoff run signoff/larmod.toml` 6095 s with 17 of its 83 runs at a time, then 224 s for
+signoff/larmod_int1.toml. The spectrum run alone lasted 101.6 minutes and set the wall time. The dc runs lasted up
+to 81 minutes, sine 43, startup 36, ol1 and ol2 4, and cmp 4.3 a sample, all sharing the cores under nice. In the
+next verification run (commit 3193fde) each command bench printed the CPU of its ngspice runs (cpu_s_NAME in its
+command.log): dc 3420-3819 s, sine 891-971 s and startup 538-586 s at the four corners, 6.0-6.5 s a cycle with the
+machine full against 4.2 s alone. Its spectrum did not finish within its 115 minutes, so the spectrum is out of CI
+and CI's wall time is now set by the dc runs (about 81 minutes). All of this is over the plan's budget of 180
+CPU-minutes and 35 minutes (finding R10, ci_budget in signoff/pending), and on a 2-core machine the run would not
+finish in CI's 120 minutes.

@@ -193,3 +193,9 @@ Each failure met while designing: what was seen, its cause, the fix, and the run
   speeds reaches 3.77 LSB at RC 0.95, over the 3.7 LSB target; a = 0.48 with c2 and kd unchanged (R12 12.5 kOhm)
   holds 3.69 LSB in the model. Not applied yet: the transistor sine bench shows 3.05-3.64 LSB and no overload at
   the four corners. The clock-to-DAC path (0.35 ns from clkr at tt) is also over the plan's 0.3 ns at ss_hot.
+- **CI run of 3193fde failed: the spectrum run was stopped at its 115-minute limit** (verification run from a clean
+  clone, 2026-12-21), where the same deck took 101.6 minutes in the run of 437ded2. Cause: with 17 runs on the 8
+  cores, a whole-modulator cycle costs 6.0-6.5 CPU-s against 4.2 s alone (startup bench, cpu_s_startup), and the
+  spread between two runs on one machine is over 10 %, so a 1089-cycle run can't be held inside CI's 120 minutes.
+  Fix for now: the spectrum is out of CI (`make spectrum`) and sqndr_typical stands in signoff/pending. The real
+  fix is a cheaper cycle (ci_budget).
