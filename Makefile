@@ -4,7 +4,7 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 BUILD := build
 
-.PHONY: all logic conversion test pytest signoff pending coefficients trim spectrum clean
+.PHONY: all logic conversion test pytest signoff pending coefficients trim spectrum crossings clean
 all: logic
 
 logic: $(BUILD)/logic/larmod_logic.vvp
@@ -23,18 +23,17 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; a FAIL stops make; OPEN (all failures pending) and PASS go on.
-# Twice the cores and one: signoff starts its runs in the order of the rows, and all of them then start at once.
-JOBS ?= $(shell echo $$(( 2 * $$(nproc) + 1 )))
+# signoff's default of one simulation a core: more at once cost 1.5x the CPU a cycle on the CI machine (RL8).
 signoff: all
 	@set -e; for cfg in signoff/*.toml; do \
 	  case $$cfg in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$cfg"; signoff run -j $(JOBS) $$cfg; \
+	  echo "== signoff run $$cfg"; signoff run $$cfg; \
 	done
 
 pending:
 	@echo "== signoff/pending: what is not yet met"; cat signoff/pending
 
-# the loop coefficients with the real delays (model; about 4 minutes on 2 cores)
+# the loop coefficients with the measured delays (model; about 15 minutes on 2 cores)
 coefficients:
 	cd model && $(PYTHON) derive_coefficients.py
 
@@ -47,6 +46,13 @@ trim: all
 # the SQNDR spectrum at tt, for the record (bench spectrum_record: 1089 cycles, 100-115 minutes, not in CI)
 spectrum: all
 	signoff sim signoff/larmod.toml spectrum_record --corner tt --out $(BUILD)/signoff/spectrum.tt
+
+# each block's shortest bench at the crossings beyond the sign-off corners (sweeps/crossings.toml; doc/crossings.md)
+CROSSINGS := ff_hot_low ss_passives_fast ff_passives_slow
+crossings: all
+	@set -e; for corner in $(CROSSINGS); do for bench in ol1 ol2 dac1 cmp rc; do \
+	  signoff sim sweeps/crossings.toml $$bench --corner $$corner -j 2 --out $(BUILD)/crossings/$$bench.$$corner; \
+	done; done
 
 clean:
 	rm -rf $(BUILD)

@@ -1,9 +1,10 @@
-cmp: StrongARM input offset (slow ramp), clocked decision at 1 mV, self-timed threshold and decision at 2 mV
-* One comparator of the flash, the middle one (k = 3): refp and refn share the 0.6 V ladder tap.
+cmp: StrongARM input offset (coarse ramp, then a fine one), clocked decision at 1 mV, self-timed threshold and decision at 2 mV
+* One comparator of the flash, strongarm (SA1/SA7's, which can run self-timed; SA2..SA6 are strongarm_clocked with the
+* same devices from the sampling gates to the SR latch), at the middle threshold: refp and refn share the 0.6 V tap.
 * x2 comes from ota2: modelled as an ideal ramp behind 200 ohm per side (its closed-loop output impedance).
 * The ladder tap: the host's reference buffer plus half the ladder, 4 kohm Thevenin, with the tap's 150 fF cap_cmim.
 * Clock and self: logic drivers, 50 ohm and 100 ps edges (self rises at 10 ns when used, as test does). Outputs loaded by a flop D inverter and 3 fF of wire.
-.param va=-25m vb=25m ta=40n tb=2540n slf=0
+.param va=-25m vb=25m ta=40n tb=290n slf=0
 vdd vdd 0 {vdd}
 vss vss 0 0
 * input: vicm +- vd/2, vd a PWL from va (held to ta) to vb (reached at tb)
@@ -30,15 +31,15 @@ xcwp outp vss cparasitic c=3f
 xcwn outn vss cparasitic c=3f
 .option method=gear reltol=1e-4
 .save v(vdd) v(ip0) v(in0) v(clk) v(outp) v(outn) v(xdut.clki) v(xdut.xb) v(xdut.yb)
-.tran 50p 2560n
+.tran 50p 300n
 .control
-* ---- run 1: ramp of 0.2 mV a cycle from -25 to +25 mV; offset = input at the clock edge of the first 0 -> 1
+* ---- run 1: coarse ramp of 2 mV a cycle from -25 to +25 mV; the first 0 -> 1 brackets the offset within 2 mV
 run
 let vh = 0.5*v(vdd)[0]
 let tflip = -1
 meas tran tflip when v(outp)=vh rise=1 td=35n
 if tflip < 0
-  echo "error: no decision flip on the ramp (offset outside +-25 mV or comparator dead)"
+  echo "error: no decision flip on the coarse ramp (offset outside +-25 mV or comparator dead)"
   quit 1
 end
 let tclk = floor((tflip - 5e-9)/10e-9)*10e-9 + 5e-9
@@ -47,19 +48,45 @@ let vn = -1
 meas tran vp find v(ip0) at=tclk
 meas tran vn find v(in0) at=tclk
 if vp < 0
-  echo "error: input not found at the flip"
+  echo "error: input not found at the coarse flip"
+  quit 1
+end
+let vcoarse = vp - vn
+* ---- run 1b: fine ramp of 0.1 mV a cycle from 2.5 mV below the coarse flip to 1.5 mV above it
+* The flip is the first edge where the input exceeds the offset, so the offset lies half a step (0.05 mV) below.
+let vaa = vcoarse - 2.5e-3
+let vbb = vcoarse + 1.5e-3
+alterparam va = $&vaa
+alterparam vb = $&vbb
+alterparam ta = 40n
+alterparam tb = 440n
+reset
+tran 50p 460n
+let vh = 0.5*v(vdd)[0]
+let tflip = -1
+meas tran tflip when v(outp)=vh rise=1 td=35n
+if tflip < 0
+  echo "error: no decision flip on the fine ramp"
+  quit 1
+end
+let tclk = floor((tflip - 5e-9)/10e-9)*10e-9 + 5e-9
+let vp = -1
+let vn = -1
+meas tran vp find v(ip0) at=tclk
+meas tran vn find v(in0) at=tclk
+if vp < 0
+  echo "error: input not found at the fine flip"
   quit 1
 end
 let vos = vp - vn
-let offset_mv = 1000*vos - 0.1
+let offset_mv = 1000*vos - 0.05
 * vectors live in their plot: carry the figures to later runs as variables
 set s_vos = "$&vos"
 set s_offset_mv = "$&offset_mv"
-* the flip is the first edge where the input exceeds the offset: the offset lies half a step (0.1 mV) below
-* decisions may dither within 1 mV of the threshold (seen at ff_cold); 1 mV past the flip (50 ns) they must hold
-let tlate = tflip + 50e-9
+* decisions may dither within 1 mV of the threshold (seen at ff_cold); 1 mV past the flip (100 ns) they must hold
+let tlate = tflip + 100e-9
 let vmin = -1
-meas tran vmin min v(outp) from=$&tlate to=2555n
+meas tran vmin min v(outp) from=$&tlate to=455n
 if vmin < vh
   echo "error: output fell again more than 1 mV past the flip on a rising ramp"
   quit 1
@@ -95,16 +122,19 @@ if tout < 0
 end
 let tdec_ns = 1e9*(tout - tck)
 set s_tdec_ns = "$&tdec_ns"
-* ---- run 3: self-timed (self = 1, clock still running): ramp of 0.1 mV/ns from -25 to +25 mV (a decision
-* is < 1 ns, so the self-timed threshold is read within 0.1 mV); the decision time is taken 20 ns after the
-* flip, where the input is 2 mV past the self-timed threshold
-alterparam va = -25m
-alterparam vb = 25m
+* ---- run 3: self-timed (self = 1, clock still running): ramp of 0.1 mV/ns from 4 mV below the clocked offset
+* to 6 mV above it (a decision is < 1 ns, so the self-timed threshold is read within 0.1 mV); the decision time
+* is taken 20 ns after the flip, where the input is 2 mV past the self-timed threshold
+let vos = $s_vos
+let vaa = vos - 4e-3
+let vbb = vos + 6e-3
+alterparam va = $&vaa
+alterparam vb = $&vbb
 alterparam ta = 20n
-alterparam tb = 520n
+alterparam tb = 120n
 alterparam slf = 1
 reset
-tran 50p 540n
+tran 50p 150n
 let vh = 0.5*v(vdd)[0]
 let tfs = -1
 meas tran tfs when v(outp)=vh rise=1 td=15n

@@ -53,6 +53,7 @@ xcw6 th6 vss cparasitic c=5f
 .tran 50p 2460n
 .control
 run
+rusage totaltime totiter traniter tranpoints accept rejected
 let vh = 0.5*v(vdd)[0]
 let tf0 = -1
 meas tran tf0 when v(th0)=vh rise=1 td=20n

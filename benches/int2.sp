@@ -1,8 +1,8 @@
 int2: sign and scale of integrator 2 (transient, tt)
 * x2 = outp - outn integrates x1 through R12 and the DACs (int2.sp): per cycle T = 10 ns,
-*   k12 = T/(R12 C2) = 0.435 (R12 11.5 kOhm, C2 2.0 pF effective: 1.88 pF drawn + ota2 GBW term), x1 up -> x2 up;
-*   a DAC2 unit (present code q) contributes -+(c2 + kd) FSq/7 = 55.7 mV a cycle for d = 1/0, a DAC3 unit (pqb,
-*   inverted previous code) -+kd FSq/7 = 27.9 mV a cycle (c2 = kd = 0.65, FSq = 0.3 V); d = 1 subtracts.
+*   k12 = T/(R12 C2) = 0.383 (R12 13.0 kOhm, C2 2.0 pF effective: 1.88 pF drawn + ota2 GBW term), x1 up -> x2 up;
+*   a DAC2 unit (present code q) contributes -+(c2 + kd) FSq/7 = 53.1 mV a cycle for d = 1/0, a DAC3 unit (pqb,
+*   inverted previous code) -+kd FSq/7 = 29.1 mV a cycle (c2 = 0.56, kd = 0.68, FSq = 0.3 V); d = 1 subtracts.
 * Sequence (logic from 50-ohm drivers with 100 ps edges; x1 from a 50-ohm source standing in for int1):
 *   t < 2 ns:   mid code q = 0000111, pqb = NOT q, DC balanced by the servo on x1 (below)
 *   2 ns:       x1 step +100 mV differential     -> slope 0.1 k12 / T                 k12_err_pct
@@ -122,9 +122,9 @@ let dx1 = v2 - v1
 let k12 = sa*tclk/dx1
 let w2 = -(sb - sa)*tclk/2
 let w3 = (sc - sb)*tclk/2
-let k12_err_pct = (k12/0.4348 - 1)*100
-let d2_err_pct = (w2/(1.3*fsq/7) - 1)*100
-let d3_err_pct = (w3/(0.65*fsq/7) - 1)*100
+let k12_err_pct = (k12/0.3833 - 1)*100
+let d2_err_pct = (w2/(1.24*fsq/7) - 1)*100
+let d3_err_pct = (w3/(0.68*fsq/7) - 1)*100
 let x2_0_mv = (v(x2p)[0]-v(x2n)[0])*1e3
 let x1_0_mv = (v(x1p)[0]-v(x1n)[0])*1e3
 let w2_mv = w2*1e3

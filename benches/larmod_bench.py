@@ -27,7 +27,8 @@ TRIM_TMAX = 0.1e-9  # ... and of the test-mode run (see bench_trim)
 # Upper levels of the hierarchy, included in every deck; the leaf cells come in $SIGNOFF_NETLIST.
 LEVELS_ABOVE = ["rinunit", "dacunit", "ota1", "ota2", "int1", "int2", "flash", "retime", "larmod_logic", "larmod"]
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|"
-                   r"no such command|Unable to open|^Undefined parameter|Too (few|many) parameters", re.M)
+                   r"no such command|Unable to open|^Undefined parameter|Too (few|many) parameters|"
+                   r"mismatched XSPICE/co-simulator", re.M)
 # d_cosim's Icarus shim, when ngspice rejects a step after passing an input event on: the event lands late by the
 # difference. The logic samples its inputs at CLK rise, 5 ns after the flops' outputs move, and synchronises TL: a lag
 # of up to 50 ps (the input bridges' own delay) changes no decision; a larger one fails the bench.
@@ -47,7 +48,10 @@ def env(name):
 
 def deck_head(levels=LEVELS_ABOVE):
     lines = [f".include {env('SIGNOFF_HEADER')}", f".include {env('SIGNOFF_NETLIST')}"]
-    # the levels above are inlined, with $ROOT (the d_cosim logic's path) made the project's root
+    # the levels above are inlined, with $ROOT (the d_cosim logic's path) made the project's root.
+    # ngspice lower-cases d_cosim's sim_args, so a root with capitals would leave the logic unconnected (a warning only).
+    if "larmod_logic" in levels and str(ROOT) != str(ROOT).lower():
+        raise SystemExit(f"the project's path {ROOT} has capitals: ngspice's d_cosim would not find the logic")
     lines += [(ROOT / "spice" / f"{name}.sp").read_text().replace("$ROOT", str(ROOT)) for name in levels]
     return "\n".join(lines) + "\n"
 

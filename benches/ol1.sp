@@ -156,7 +156,7 @@ xw2n x2n 0 cparasitic c=20f
 * (open in normal mode); clock held high (evaluate, decided): the input pairs in triode load x2 the most
 xflash x2p x2n x1p x1n test clk vrefp vrefn th6 th5 th4 th3 th2 th1 th0 vdd 0 flash
 
-* noise: an open-loop copy of ota1 on its own bias block, loaded by R12 (1 um x 44.6 um) and 100 fF a side
+* noise: an open-loop copy of ota1 on its own bias block, loaded by R12 (1 um x 50.4 um) and 100 fF a side
 iibn vdd ibpn 10u
 xbiasn ibpn ibn1 ibn2 vdd 0 bias
 xdn2 ibn2 ibn2 0 0 sg13_lv_nmos w=2u l=1u ng=1 $ stands in for ota2's ib diode
@@ -164,8 +164,8 @@ xotn nip cmn nop non vcmn ibn1 vdd 0 ota1
 vcmns vcmn 0 {vicm} $ noise fixture: input and output CM reference
 vnd nip cmn dc 0 ac 1 $ noise fixture: differential input source of the open-loop copy
 rcmn cmn vcmn 1
-xr12np nop vcmn 0 rppd w=1u l=44.6u b=0
-xr12nn non vcmn 0 rppd w=1u l=44.6u b=0
+xr12np nop vcmn 0 rppd w=1u l=50.4u b=0
+xr12nn non vcmn 0 rppd w=1u l=50.4u b=0
 xclnp nop 0 cparasitic c=100f
 xclnn non 0 cparasitic c=100f
 

@@ -107,22 +107,22 @@ iinjp 0 x2p dc 0 ac 0
 iinjn 0 x2n dc 0 ac 0
 vcp ctlg ctlo dc 0 ac 0 $ CM probe fixtures (not in ota2): cmfb output ctlo, load gates ctlg
 icp 0 ctlg dc 0 ac 0
-xr12p x1p sp 0 rppd w=1u l=44.6u b=0
-xr12n x1n sn 0 rppd w=1u l=44.6u b=0
-xd2u1 q0 vrefp vrefn sp sn vdd 0 dacunit2 w=0.5u lseg=13.0u
-xd2u2 q1 vrefp vrefn sp sn vdd 0 dacunit2 w=0.5u lseg=13.0u
-xd2u3 q2 vrefp vrefn sp sn vdd 0 dacunit2 w=0.5u lseg=13.0u
-xd2u4 q3 vrefp vrefn sp sn vdd 0 dacunit2 w=0.5u lseg=13.0u
-xd2u5 q4 vrefp vrefn sp sn vdd 0 dacunit2 w=0.5u lseg=13.0u
-xd2u6 q5 vrefp vrefn sp sn vdd 0 dacunit2 w=0.5u lseg=13.0u
-xd2u7 q6 vrefp vrefn sp sn vdd 0 dacunit2 w=0.5u lseg=13.0u
-xd3u1 pqb0 vrefp vrefn sp sn vdd 0 dacunit2 w=0.5u lseg=26.1u
-xd3u2 pqb1 vrefp vrefn sp sn vdd 0 dacunit2 w=0.5u lseg=26.1u
-xd3u3 pqb2 vrefp vrefn sp sn vdd 0 dacunit2 w=0.5u lseg=26.1u
-xd3u4 pqb3 vrefp vrefn sp sn vdd 0 dacunit2 w=0.5u lseg=26.1u
-xd3u5 pqb4 vrefp vrefn sp sn vdd 0 dacunit2 w=0.5u lseg=26.1u
-xd3u6 pqb5 vrefp vrefn sp sn vdd 0 dacunit2 w=0.5u lseg=26.1u
-xd3u7 pqb6 vrefp vrefn sp sn vdd 0 dacunit2 w=0.5u lseg=26.1u
+xr12p x1p sp 0 rppd w=1u l=50.4u b=0
+xr12n x1n sn 0 rppd w=1u l=50.4u b=0
+xd2u1 q0 vrefp vrefn sp sn vdd 0 dacunit2 w=0.5u lseg=13.6u
+xd2u2 q1 vrefp vrefn sp sn vdd 0 dacunit2 w=0.5u lseg=13.6u
+xd2u3 q2 vrefp vrefn sp sn vdd 0 dacunit2 w=0.5u lseg=13.6u
+xd2u4 q3 vrefp vrefn sp sn vdd 0 dacunit2 w=0.5u lseg=13.6u
+xd2u5 q4 vrefp vrefn sp sn vdd 0 dacunit2 w=0.5u lseg=13.6u
+xd2u6 q5 vrefp vrefn sp sn vdd 0 dacunit2 w=0.5u lseg=13.6u
+xd2u7 q6 vrefp vrefn sp sn vdd 0 dacunit2 w=0.5u lseg=13.6u
+xd3u1 pqb0 vrefp vrefn sp sn vdd 0 dacunit2 w=0.5u lseg=24.9u
+xd3u2 pqb1 vrefp vrefn sp sn vdd 0 dacunit2 w=0.5u lseg=24.9u
+xd3u3 pqb2 vrefp vrefn sp sn vdd 0 dacunit2 w=0.5u lseg=24.9u
+xd3u4 pqb3 vrefp vrefn sp sn vdd 0 dacunit2 w=0.5u lseg=24.9u
+xd3u5 pqb4 vrefp vrefn sp sn vdd 0 dacunit2 w=0.5u lseg=24.9u
+xd3u6 pqb5 vrefp vrefn sp sn vdd 0 dacunit2 w=0.5u lseg=24.9u
+xd3u7 pqb6 vrefp vrefn sp sn vdd 0 dacunit2 w=0.5u lseg=24.9u
 xmtr4_p trimb4 t4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmtr4_n trimb4 t4 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmtr3_p trimb3 t3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1

@@ -78,6 +78,7 @@ xcwt tl vss cparasitic c=5f
 .tran 50p 200n
 .control
 run
+rusage totaltime totiter traniter tranpoints accept rejected
 let vh = 0.5*v(vdd)[0]
 let vlo = 0.2*v(vdd)[0]
 let vhi = 0.8*v(vdd)[0]

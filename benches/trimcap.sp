@@ -92,6 +92,10 @@ echo "c16_ff = $&c16_ff"
 echo "c31_ff = $&c31_ff"
 echo "step_ff = $&step_ff"
 echo "step_pct = $&step_pct"
+let c31_over_c16 = c31_ff/c16_ff
+let c0_over_c16 = c0_ff/c16_ff
+echo "c31_over_c16 = $&c31_over_c16"
+echo "c0_over_c16 = $&c0_over_c16"
 echo "top_gnd16_ff = $&top_gnd16_ff"
 echo "tau_branch_ps = $&tau_branch_ps"
 .endc

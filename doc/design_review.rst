@@ -2,7 +2,8 @@ Design review of the plan
 =========================
 
 The plan (architecture.md) was reviewed before any circuit (R1-R11), and its test mode twice more by reading the
-plan and the specification (R12-R16; R12 and R13 were also filed as an issue). This table keeps each failing case in the project's terms:
+plan and the specification (R12-R16; R12 and R13 were also filed as an issue). The first landing was reviewed in
+turn (RL1-RL10, RV1-RV5, at the end). This table keeps each failing case in the project's terms:
 its severity, the fix or the reason for none, and the test or run that covers it. "Later" names the part that
 brings the test; until then the row stands in signoff/pending.
 
@@ -134,3 +135,116 @@ brings the test; until then the row stands in signoff/pending.
        outside tt (doc/failures.md).
      - signoff/pending (rc_inferred, rc_trimmed). Later: trim bench at every corner with its t_rev entry printed;
        t_rev table in the datasheet.
+
+Review of the first landing
+---------------------------
+
+The conversion path as landed at 737c229 was reviewed by reading every block, bench and document and by design
+runs of the whole modulator (RL1-RL10). A second reading worked the budgets across the next three issues
+(RV1-RV5). Each finding is kept here with its state in this cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - RL1
+     - A converting cycle costs about 4.2 CPU-s alone on the CI machine: 1001 MOS, 4.85 Newton iterations an
+       accepted point, 17 % of the points rejected. CI took about 400 CPU-minutes and can't finish on 2 cores.
+     - blocks CI on 2 cores, and rows out of CI
+     - Partly fixed. SA2..SA6 are strongarm_clocked (the mode mux and completion gate left out) and each R flop keeps
+       only the forcing device that it uses: 924 MOS against 1001 and 10 % less CPU a cycle (40-cycle start-up copies
+       at tt, side by side: 2.50 and 2.25 CPU-s). cmp costs about a seventh (RL7), and CI runs one simulation a core
+       (RL8). Loosened tolerances were traced instead of taken: their stops are a NaN from the kit's junction model
+       (doc/failures.md). The 1.2 CPU-s target is not met.
+     - the CPU that every bench prints (cpu_s_NAME); README, Cost. ci_budget stands in signoff/pending.
+   * - RL2
+     - SA1 and SA7 trip 20-70 mV beyond their thresholds in test mode outside tt.
+     - blocks rc_inferred, rc_trimmed
+     - Not fixed in this cut. It is the next issue's first task (a short bench with the modulator's kick paths,
+       then a fix at the cause).
+     - signoff/pending (rc_inferred, rc_trimmed).
+   * - RL3
+     - The trim bench needs steps of at most 0.1 ns, so it costs 50-80 CPU-minutes a corner.
+     - blocks the trim rows in CI
+     - Not fixed in this cut. The conversion runs' stops under loosened tolerances were traced to a NaN from the
+       kit's junction model (doc/failures.md), and the same method is to be used on the test-mode stops.
+     - signoff/pending (rc_inferred, rc_trimmed).
+   * - RL4
+     - CLK fall to the DAC edges is 0.55 ns at tt, not the 0.15 ns that the coefficients assumed.
+     - margin on no_overload
+     - Measured at every corner by benches/loopdelay.sp: CLK fall to the DAC unit drivers 0.55 ns at tt, 0.83 at
+       ss_hot, 0.85 at ss_cold, 0.38 at ff_cold, over the plan's 0.3 ns at ss_hot (clkgen and the flops take 0.58 ns
+       of it). Not shortened; the coefficients were re-derived with it and applied to int2 (RL10).
+     - benches/loopdelay.sp at every corner; model/derive_coefficients.py; sine bench peak at every corner.
+   * - RL5
+     - ol1 breaks the loop in a hand copy of int1, so the extracted int1 would never be in that loop.
+     - blocks int1_extracted_ugf
+     - Not fixed in this cut: comes with the drawn int1 (loop-break pins fbp, fbn).
+     - signoff/pending (larmod_int1 row).
+   * - RL6
+     - sqndr_typical is out of CI, and one 1024-code record scatters by 2.4-2.8 dB with its start phase.
+     - row out of CI; thin margin
+     - Not fixed: at the new cycle cost a 1089-cycle run takes about 41 CPU-minutes alone here, over the 30-minute
+       bound for one run. sqndr_typical stays in signoff/pending with its last figure.
+     - signoff/pending (sqndr_typical); ``make spectrum``.
+   * - RL7
+     - cmp ramped 2560 ns at 50 ps steps in each of its 30 samples.
+     - CI time
+     - A coarse ramp of 2 mV a cycle brackets the offset, then a fine ramp of 0.1 mV a cycle over 4 mV reads it;
+       the self-timed run ramps over 10 mV around it. 460 + 45 + 150 ns a sample instead of 2560 + 45 + 540 ns.
+     - cmp bench: 4.91 mV sigma over 30 samples at tt (4.92 with the slow ramp), 18.6 CPU-minutes for the 30 samples with the
+       machine full.
+   * - RL8
+     - CI ran 2 x cores + 1 simulations at once, which cost 1.5x the CPU a cycle.
+     - CI time
+     - make test runs signoff with its default of one simulation a core.
+     - CI's CPU sum in README.
+   * - RL9
+     - The trim array's top code reached only 1.7 % beyond what ff_cold needs.
+     - margin on rc_trimmed
+     - C = Cmid (0.7024 + 0.0186 code): code 31 reaches 1.279 Cmid, 3.1 % beyond what ff_cold needs; the formula
+       picks codes 16, 6, 7 and 29 at tt, ss_hot, ss_cold and ff_cold (half a step at most 1.14 %).
+     - tests/test_measure.py (codes at the four corners); trimcap bench; crossings run.
+   * - RL10
+     - The coefficients sat about 1 dB under what the structure reaches at the same peak; the 72 dB stretch row
+       is at the structure's ideal ceiling.
+     - margin on model_sndr and the stretch row
+     - model/derive_coefficients.py searches a coarse grid, then a fine one on 2^15-code records, with the measured
+       delays, and prints the ideal ceiling (72.5 dB at 3.68 LSB). The choice, a 0.46, c2 0.56, kd 0.68 (R12 13.0
+       kOhm, DAC2 56.5 kOhm, DAC3 102.9 kOhm), reads 70.1 dB and 3.66 LSB; the former set reads 70.9 dB at 3.81 LSB,
+       over the limit. The choice is not firm: a rerun picked another set within the records' scatter, and on 2^16
+       codes every set's peak passes 3.7 LSB (the choice 3.83, the former set 3.86).
+     - model/derive_coefficients.py (prints the ideal ceiling beside its choice). Later: the model bench.
+   * - RV1
+     - The CPU table was costed at the alone cost, and the side-by-side yardstick was to be deleted.
+     - CI time
+     - Budgets read from the CPU printed in CI; the startup bench and ``make conversion`` stay as the yardstick.
+     - README, Cost.
+   * - RV2
+     - Reading start-up from the dc run fails (start-up takes 49-61 cycles).
+     - withdrawn
+     - The startup row keeps its own bench.
+     - startup bench at every corner.
+   * - RV3
+     - The CPU table left out runs that benches must make (trim about 310 cycles, the model's code choice, the
+       agreement row's block runs, the model-figure fault).
+     - CI time
+     - Costed in the plan's table.
+     - Later issues (trim bench in CI, model bench).
+   * - RV4
+     - Dropping sqndr_typical from the lock contradicts the specification.
+     - withdrawn
+     - The row stays locked.
+     - signoff/pending (sqndr_typical) until the spectrum is back in CI.
+   * - RV5
+     - The crossings and the trim widening were planned after the corners close, and the fast crossing was at high
+       supply.
+     - margin on every corner row
+     - ``make crossings`` (sweeps/crossings.toml): ff MOS at 105 C and 1.08 V, ss MOS with fast passives, ff MOS
+       with slow passives, on each block's shortest bench.
+     - doc/crossings.md.

@@ -36,18 +36,20 @@ LEVELS = 7           # DAC units; the code v is an odd integer -7..7 over 7
 class Loop:
     """Loop coefficients and the real delays of the blocks (all at one corner)."""
     k1: float = 0.6          # T / RC1 at trim code 16 (RC1 = 16.7 ns)
-    a: float = 0.52          # k1 k12 FS / FSQ (model/derive_coefficients.py; the plan's first cut was 0.56)
-    c2: float = 0.65         # DAC2 minus its differentiator part (first cut 0.60)
-    kd: float = 0.65         # DAC3 (previous code) weight: the loop-delay compensation (first cut 0.60)
+    a: float = 0.46          # k1 k12 FS / FSQ (model/derive_coefficients.py, as drawn in int2; first cut 0.56)
+    c2: float = 0.56         # DAC2 minus its differentiator part (first cut 0.60)
+    kd: float = 0.68         # DAC3 (previous code) weight: the loop-delay compensation (first cut 0.60)
     rc_scale: float = 1.0    # RC of both integrators over nominal (the trim residual and the kit's spread)
     f_loop1: float = 150e6   # integrator-1 loop unity-gain frequency, Hz (plan's minimum at ss_hot)
     f_loop2: float = 200e6   # integrator-2 loop unity-gain frequency, Hz
     a1_db: float = 60.0      # opamp DC gains
     a2_db: float = 50.0
-    tau_dac1: float = 0.9e-9 # DAC1 unit line (RC 5 ns, first moment RC/6 ~ 0.83 ns, plan: ~0.9 ns)
-    tau_dac2: float = 1.0e-9 / 6
-    tau_dac3: float = 2.5e-9 / 6
-    t_cq: float = 0.15e-9    # flop R/P clock to DAC edge after CLK fall
+    # delays at ss_hot (benches/loopdelay.sp): each line's mean delay from its driver edge to the summing node;
+    # DAC2 and DAC3 measured with the c2 = kd = 0.65 strips and scaled with the square of their length
+    tau_dac1: float = 1.03e-9
+    tau_dac2: float = 0.148e-9
+    tau_dac3: float = 0.398e-9
+    t_cq: float = 0.83e-9    # CLK fall to the DAC unit drivers' edges (clkgen, flops R and P, unit drive)
 
     @property
     def k12(self):

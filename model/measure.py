@@ -12,7 +12,7 @@ FSQ = 0.3            # quantizer full scale, V differential
 LEVELS = 7
 OSR = 32
 RC_NOM = 16.7e-9     # integrator-1 RC at trim code 16, nominal
-C0_REL, CU_REL = 0.72, 0.0175   # trim array: C = Cmid (C0_REL + code CU_REL)
+C0_REL, CU_REL = 0.7024, 0.0186   # trim array: C = Cmid (C0_REL + code CU_REL); code 31 = 1.279 Cmid
 HALF_RAMPS = 16
 SPAN_RC = 6.0        # a half-ramp lasts (12 FSQ / Vr) RC1 = 6.0 RC1 between the SA1 and SA7 trip points
 

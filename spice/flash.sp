@@ -1,8 +1,9 @@
-* flash: 3-bit flash, 28-segment rppd ladder vrefn..vrefp, seven strongarm; thermo[k] = 1 when xp-xn > (2k-6)/7 * 0.3 V
+* flash: 3-bit flash, 28-segment rppd ladder vrefn..vrefp, seven StrongARM comparators; thermo[k] = 1 when xp-xn > (2k-6)/7 * 0.3 V
 * load: thermo[k] one retime flop input (+ the test latch for thermo0/6); xp/xn from ota2, tp/tn from ota1 (test mode only)
 * sized for: thresholds within 1 mV of the ladder at every corner; ladder 36 uA; TG Ron < 3 kohm at ss_cold (input tau < 0.2 ns)
 * Drain/source areas and perimeters are left at 0: the kit's subckt computes them from w and ng.
 * Test mode (test = 1): SA1 (k = 0) and SA7 (k = 6) take tp/tn through TG taps and run self-timed; the others keep x.
+* Only SA1 and SA7 run self-timed, so SA2..SA6 are strongarm_clocked (strongarm without the mode mux, same sampling edge).
 * SA1/SA7 see x through a TG that opens in normal mode, plus an off TG's drain (the x1 tap). The other five see the same
 * network as two passives: a 2-square rppd (~590 ohm, the on TG's Ron at tt) and a 15 fF cap_cmim (the two TGs' drains).
 * strongarm samples its four gates, so the seven comparators' kickback stays off the x bus and the ladder while they decide,
@@ -66,31 +67,31 @@ xr5p xp ip5 vss rppd w=1u l=2u b=0  $ ~590 ohm: the on TG's Ron at tt
 xr5n xn in5 vss rppd w=1u l=2u b=0  $ same
 xc5p ip5 vss cap_cmim w=3.2u l=3.2u  $ 15 fF: the drains of the on and the off TG
 xc5n in5 vss cap_cmim w=3.2u l=3.2u  $ same
-xsa5 ip5 in5 t18 t10 clk vss thermo5 ob5 vdd vss strongarm
+xsa5 ip5 in5 t18 t10 clk thermo5 ob5 vdd vss strongarm_clocked
 * ---- comparator k = 4: refp = t16, refn = t12, threshold +85.7 mV
 xr4p xp ip4 vss rppd w=1u l=2u b=0  $ as xr5p
 xr4n xn in4 vss rppd w=1u l=2u b=0  $ as xr5n
 xc4p ip4 vss cap_cmim w=3.2u l=3.2u  $ as xc5p
 xc4n in4 vss cap_cmim w=3.2u l=3.2u  $ as xc5n
-xsa4 ip4 in4 t16 t12 clk vss thermo4 ob4 vdd vss strongarm
+xsa4 ip4 in4 t16 t12 clk thermo4 ob4 vdd vss strongarm_clocked
 * ---- comparator k = 3: refp = refn = t14, threshold 0
 xr3p xp ip3 vss rppd w=1u l=2u b=0  $ as xr5p
 xr3n xn in3 vss rppd w=1u l=2u b=0  $ as xr5n
 xc3p ip3 vss cap_cmim w=3.2u l=3.2u  $ as xc5p
 xc3n in3 vss cap_cmim w=3.2u l=3.2u  $ as xc5n
-xsa3 ip3 in3 t14 t14 clk vss thermo3 ob3 vdd vss strongarm
+xsa3 ip3 in3 t14 t14 clk thermo3 ob3 vdd vss strongarm_clocked
 * ---- comparator k = 2: refp = t12, refn = t16, threshold -85.7 mV
 xr2p xp ip2 vss rppd w=1u l=2u b=0  $ as xr5p
 xr2n xn in2 vss rppd w=1u l=2u b=0  $ as xr5n
 xc2p ip2 vss cap_cmim w=3.2u l=3.2u  $ as xc5p
 xc2n in2 vss cap_cmim w=3.2u l=3.2u  $ as xc5n
-xsa2 ip2 in2 t12 t16 clk vss thermo2 ob2 vdd vss strongarm
+xsa2 ip2 in2 t12 t16 clk thermo2 ob2 vdd vss strongarm_clocked
 * ---- comparator k = 1: refp = t10, refn = t18, threshold -171.4 mV
 xr1p xp ip1 vss rppd w=1u l=2u b=0  $ as xr5p
 xr1n xn in1 vss rppd w=1u l=2u b=0  $ as xr5n
 xc1p ip1 vss cap_cmim w=3.2u l=3.2u  $ as xc5p
 xc1n in1 vss cap_cmim w=3.2u l=3.2u  $ as xc5n
-xsa1 ip1 in1 t10 t18 clk vss thermo1 ob1 vdd vss strongarm
+xsa1 ip1 in1 t10 t18 clk thermo1 ob1 vdd vss strongarm_clocked
 * ---- comparator k = 0 (SA1): refp = t8, refn = t20, threshold -257.1 mV; taps as SA7's
 xm0xpn xp testb ip0 vss sg13_lv_nmos w=4u l=0.13u ng=2  $ as xm6xpn
 xm0xpp xp testi ip0 vdd sg13_lv_pmos w=8u l=0.13u ng=2  $ as xm6xpp

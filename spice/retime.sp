@@ -2,14 +2,14 @@
 * load: each q one DAC1 and one DAC2 unit input (~30 fF each) + a logic input + ~15 fF wire (~80 fF); each pqb one DAC3 unit + ~10 fF
 * sized for: q/pqb edges <= 100 ps and skew <= 10 ps at every corner with those loads; tl -> q3 asynchronous in test mode
 * Drain/source areas and perimeters are left at 0: the kit's subckt computes them from w and ng.
-* Leaf cells: dffr (flop R, 8 MOS) and dff (flop P, 8 MOS); 166 MOS in all (54 here). Every q and pqb path is slave clocked inverter -> one
+* Leaf cells: dffr (flop R, 6 MOS) and dff (flop P, 8 MOS); 159 MOS in all (61 here). Every q and pqb path is slave clocked inverter -> one
 * output stage, and R's and P's slaves are the same devices on equal clock nets, so the delays match; pqb carries a
 * 4 fF dummy so its delay equals q's.
 * Test mode (test = 1): R's clock is held low (ckr = 0), so R's slaves are off and the forcing devices set q6..q4 = 0,
 * q2..q0 = 1 and q3's flop to 0, at once; q3 = NAND(R3's slave, NOT tl) = tl, with no flop after the latch. P keeps
 * clocking on q, so pqb6..pqb4 = 1, pqb2..pqb0 = 0 and pqb3 = NOT tl one clkr edge late (DAC3 unit 4 then balances DAC2 unit 4).
 .subckt retime thermo6 thermo5 thermo4 thermo3 thermo2 thermo1 thermo0 test tl clkr q6 q5 q4 q3 q2 q1 q0 pqb6 pqb5 pqb4 pqb3 pqb2 pqb1 pqb0 vdd vss
-* ---- test inverter: fu of R6..R3 and R's clock gate
+* ---- test inverter: forcing of R6..R3 and R's clock gate
 xmt1 testb test vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  $ testb, static: drives 4 forcing pmos and one NAND input
 xmt2 testb test vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ testb
 * ---- clocks: ckbr = NAND(clkr, testb) for R, ckbp = NOT clkr for P, with the NAND's pull-down resistance (the P path,
@@ -25,14 +25,22 @@ xmc7 ckbp clkr vdd vdd sg13_lv_pmos w=18u l=0.13u ng=2  $ as xmc1
 xmc9 ckbp clkr vss vss sg13_lv_nmos w=9u l=0.13u ng=1  $ one 9u nmos pulls down as xmc3 + xmc4 (two 18u in series) do
 xmc11 ckp ckbp vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2  $ as xmc5
 xmc12 ckp ckbp vss vss sg13_lv_nmos w=8u l=0.13u ng=1  $ as xmc6
-* ---- flops R: sk = NOT thermo[k]; forced in test mode: k = 6..3 by fu = testb (q = 0), k = 2..0 by fd = test (q = 1)
-xr6 thermo6 ckr ckbr testb vss s6 vdd vss dffr
-xr5 thermo5 ckr ckbr testb vss s5 vdd vss dffr
-xr4 thermo4 ckr ckbr testb vss s4 vdd vss dffr
-xr3 thermo3 ckr ckbr testb vss s3 vdd vss dffr
-xr2 thermo2 ckr ckbr vdd test s2 vdd vss dffr
-xr1 thermo1 ckr ckbr vdd test s1 vdd vss dffr
-xr0 thermo0 ckr ckbr vdd test s0 vdd vss dffr
+* ---- flops R: sk = NOT thermo[k]
+xr6 thermo6 ckr ckbr s6 vdd vss dffr
+xr5 thermo5 ckr ckbr s5 vdd vss dffr
+xr4 thermo4 ckr ckbr s4 vdd vss dffr
+xr3 thermo3 ckr ckbr s3 vdd vss dffr
+xr2 thermo2 ckr ckbr s2 vdd vss dffr
+xr1 thermo1 ckr ckbr s1 vdd vss dffr
+xr0 thermo0 ckr ckbr s0 vdd vss dffr
+* ---- forcing in test mode, while ckr is held at 0 (R's slaves off): s6..s3 = 1 (q = 0), s2..s0 = 0 (q = 1); small, only hold a static level
+xmf6 s6 testb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1  $ s6 = 1 while testb = 0
+xmf5 s5 testb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1  $ as xmf6
+xmf4 s4 testb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1  $ as xmf6
+xmf3 s3 testb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1  $ as xmf6
+xmf2 s2 test vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ s2 = 0 while test = 1
+xmf1 s1 test vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ as xmf2
+xmf0 s0 test vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ as xmf2
 * ---- q output stages: ~80 fF in <= 100 ps at ss_hot; q3's stage is a NAND with NOT tl: the same pull-up, a pull-down 25 % weaker (q3 falls 0-3 ps late)
 xmq6p q6 s6 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8  $ output pmos: ~80 fF, 10-90 % in < 100 ps at ss_hot
 xmq6n q6 s6 vss vss sg13_lv_nmos w=20u l=0.13u ng=5  $ output nmos: P:N 1.6, the fall is the slower edge at ss_hot

@@ -1,6 +1,6 @@
-* trimcap: integrating capacitor with a 5-bit binary trim, C(top-bot) = 0.72 cmid + code x 0.0175 cmid (code 16 = cmid)
+* trimcap: integrating capacitor with a 5-bit binary trim, C(top-bot) = 0.7024 cmid + code x 0.0186 cmid (code 16 = cmid)
 * load: top = integrator summing node (0.6 V virtual ground, where the switches sit, R11); bot = opamp output (0.6 +- 0.26 V)
-* sized for cmid = 1.67 pF (int1; int2 sets 2.0p): unit 29.2 fF, step 1.75 % of cmid; switch Ron x C 58 ps tt, 235 ps ss_cold
+* sized for cmid = 1.67 pF (int1; int2 sets 1.88p): unit 31.1 fF, step 1.86 % of cmid; code 31 = 1.279 cmid
 *
 * Each branch k (weight 2^k): top - PMOS switch k - inner node ik - 2^k unit caps - bot. Two devices a branch, no inverter:
 * the switch takes trimbk (low = on), and a small PMOS from ik to bot, gate trimk, ties an off branch's inner node to bot
@@ -8,24 +8,24 @@
 * gate at 0, weakly at the low end, and the node follows bot through the branch caps anyway). Trim lines in both
 * polarities: the trimbk come from five static inverters in the integrator (one set for its two arrays).
 * Switch: PMOS only, 12 um a unit cap, L min, n-well at vdd. At ss_cold an NMOS at 0.6 V is off (R11), so the PMOS
-* carried the old transmission gate alone there. Ron x C per branch (trimcap bench): 58 ps tt, 73 ps ss_hot, 235 ps
-* ss_cold, 43 ps ff_cold (the old gate: 32 / 71 / 252 / 11); the zero stays above 0.6 GHz. Top to ground ~410 fF.
+* carried the old transmission gate alone there. Ron x C per branch (trimcap bench): 61 ps tt, 77 ps ss_hot, 246 ps
+* ss_cold, 45 ps ff_cold (the old gate: 32 / 71 / 252 / 11); the zero stays above 0.6 GHz. Top to ground ~410 fF.
 * Wells at vdd, not at top: a well tied to top would put its junction between top and bot in every off branch, a
 * nonlinear capacitance across the integrator.
 * Each unit cap is its own instance (own mismatch draw).
 * cap_cmim: 1.5 fF/um2 plus 40 aF/um of perimeter; the square side is solved for the wanted value.
 * Drain/source areas and perimeters are left at 0: the kit's subckt computes them from w and ng.
 .subckt trimcap top bot trim4 trim3 trim2 trim1 trim0 trimb4 trimb3 trimb2 trimb1 trimb0 vdd cmid=1.67p
-.param cu_ff = {0.0175*cmid*1e15}
-.param c0_ff = {0.72*cmid*1e15}
+.param cu_ff = {0.0186*cmid*1e15}
+.param c0_ff = {0.7024*cmid*1e15}
 .param au = {(sqrt(0.0064 + 1.5*cu_ff) - 0.08)/1.5*1e-6}
 .param a0 = {(sqrt(0.0064 + 1.5*c0_ff) - 0.08)/1.5*1e-6}
-* --- fixed part: C0 = 0.72 cmid, no switch
-xc0 top bot cap_cmim w={a0} l={a0} $ C0 = 0.72 cmid: 1.202 pF, 28.3 um square for int1
+* --- fixed part, no switch
+xc0 top bot cap_cmim w={a0} l={a0} $ C0 = 0.7024 cmid: 1.173 pF, 27.9 um square for int1
 * --- branch 0: 1 Cu
 xms0 top trimb0 i0 vdd sg13_lv_pmos w=12u l=0.13u ng=2 $ unit switch: Vsg 0.6 V; ~2 kOhm at tt, ~7 kOhm at ss_cold (x 29 fF)
 xmt0 i0 trim0 bot vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ tie to bot when off (trim0 = 0): DC only, minimum size
-xc0_1 i0 bot cap_cmim w={au} l={au} $ Cu = 0.0175 cmid = 29.2 fF, 4.36 um square
+xc0_1 i0 bot cap_cmim w={au} l={au} $ Cu = 0.0186 cmid = 31.1 fF, 4.50 um square
 * --- branch 1: 2 Cu
 xms1 top trimb1 i1 vdd sg13_lv_pmos w=24u l=0.13u ng=4 $ 2 x unit switch: same Ron x C
 xmt1 i1 trim1 bot vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ tie to bot when off

@@ -160,7 +160,8 @@ def test_trim_code_formula_and_direction():
     assert m.trim_code(16.7e-9) == 16
     # RC 10 % high needs less C: a lower code; 10 % low, a higher one
     assert m.trim_code(16.7e-9 * 1.1) < 16 < m.trim_code(16.7e-9 / 1.1)
-    assert m.trim_code(16.7e-9 * 1.1) == round((1 / 1.1 - 0.72) / 0.0175)
+    assert m.trim_code(16.7e-9 * 1.1) == round((1 / 1.1 - 0.7024) / 0.0186)
+    assert m.C0_REL + 16 * m.CU_REL == pytest.approx(1.0)
     assert m.trim_code(16.7e-9 * 2) == 0 and m.trim_code(16.7e-9 / 2) == 31
     with pytest.raises(ValueError):
         m.trim_code(float("nan"))
@@ -173,6 +174,16 @@ def test_trim_brings_rc_back():
         rc16 = 16.7e-9 * scale
         rc = m.rc_at_code(rc16, m.trim_code(rc16))
         assert abs(rc / 16.7e-9 - 1) < 0.012
+
+
+def test_trim_reaches_the_corners():
+    # RC1 at code 16 at ss_hot, ss_cold, tt and ff_cold: each trims to within half a step, and the top code
+    # reaches 3 % beyond ff_cold
+    for rc16, code in ((20.54e-9, 6), (20.07e-9, 7), (16.74e-9, 16), (13.46e-9, 29)):
+        assert m.trim_code(rc16) == code
+        assert abs(m.rc_at_code(rc16, code) / 16.7e-9 - 1) < 0.012
+    assert m.rc_at_code(13.46e-9, 31) >= 1.03 * 16.7e-9
+    assert m.rc_at_code(20.54e-9, 0) < 0.9 * 16.7e-9
 
 
 def test_pct_error_sign():

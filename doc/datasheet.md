@@ -15,15 +15,17 @@ layout (none yet: nothing is drawn in this cut).
 | CLK | in | 0-VDD, 100 MHz, 50 % | rise: the flash decides; fall: flops R and P take the code and every DAC switches |
 | IBIAS | in | 10 uA into the pin | the only bias |
 | VREFP, VREFN | in | 0.9 V, 0.3 V | DAC rails and flash ladder; VREFP - VREFN = full scale; the rails carry about 0.2 mA: drive them from a buffer of about 1 ohm with 100 nF at the pins |
-| TRIM[4:0] | in | CMOS | capacitor trim of both integrators; 16 is mid (C = Cmid (0.72 + 0.0175 code)) |
+| TRIM[4:0] | in | CMOS | capacitor trim of both integrators; 16 is mid (C = Cmid (0.7024 + 0.0186 code)); code 31 reaches 1.279 Cmid |
 | TEST_RC | in | CMOS, asynchronous | 1 = test mode; hold it low at power-up and for at least 2 cycles before each measurement |
 | D[2:0] | out | CMOS | code 0..7 each cycle, registered at CLK rise, latency 1 cycle; the DAC level is (2 D - 7)/7 of full scale |
 | TCOUNT[7:0] | out | CMOS | 0 until a measurement completes, then the count (255 = out of range) |
 
 ## Loop
 
-Coefficients (model/derive_coefficients.py, model): a = k1 k12 FS/FSq = 0.52, c2 = 0.65, kd = 0.65 with k1 = 0.6
-(RC1 = 16.7 ns at code 16). INT2 integrates (c2 + kd) v[n] - kd v[n-1]: DAC2 takes the present code from flop R,
+Coefficients (model/derive_coefficients.py, model, with the delays of benches/loopdelay.sp at ss_hot): a = k1 k12
+FS/FSq = 0.46, c2 = 0.56, kd = 0.68 with k1 = 0.6 (RC1 = 16.7 ns at code 16). CLK fall to the DAC unit drivers'
+edges takes 0.55 ns at tt, 0.83 ns at ss_hot, 0.85 ns at ss_cold and 0.38 ns at ff_cold (schematic, loopdelay
+bench), against the 0.3 ns that the plan allotted at ss_hot: clkgen and the flops take about 0.58 ns of it at ss_hot. INT2 integrates (c2 + kd) v[n] - kd v[n-1]: DAC2 takes the present code from flop R,
 DAC3 the inverted previous code from flop P.
 
 ## Test mode and trim
@@ -33,8 +35,13 @@ DAC3 the inverted previous code from flop P.
    unit 4: x1 ramps at Vr/(7 RC1) between the trip points of SA1 and SA7 (+-6/7 of 0.3 V).
 2. The logic counts every CLK cycle from the first reversal after arming to the 17th (16 half-ramps):
    N T = 16 (6.0 RC1 + 2 t_rev), where t_rev is the delay from a trip point to the reversal.
-3. RC1 = (N T - 32 t_rev) / 96; code = round((16.7 ns / RC1 - 0.72) / 0.0175), clipped to 0..31
+3. RC1 = (N T - 32 t_rev) / 96; code = round((16.7 ns / RC1 - 0.7024) / 0.0186), clipped to 0..31
    (model/measure.py: rc_from_count, trim_code).
+
+The array reaches every corner with codes to spare. With RC1 at code 16 from the int1-only RC simulation (schematic),
+the formula picks code 16 at tt (16.74 ns), 6 at ss_hot (20.54 ns), 7 at ss_cold (20.07 ns) and 29 at ff_cold
+(13.46 ns), each within 0.2 % of 16.7 ns. Code 31 at ff_cold gives 17.22 ns, 3.1 % beyond nominal, and code 0 at
+ss_hot 14.44 ns. A step is 1.86 % of Cmid, so the rounding leaves at most 1.14 % (half a step at ss_hot's code).
 
 t_rev = 4.0 ns is the value characterised at tt (benches/larmod_bench.py T_REV). The trim bench (schematic, Gear with
 0.1 ns steps, the run ending once TCOUNT is valid) runs the test mode end to end with the logic in the loop. It is

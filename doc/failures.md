@@ -10,6 +10,18 @@ Each failure met while designing: what was seen, its cause, the fix, and the run
   Cause: the first cut came from an ideal run (finding R3). Fix: a = 0.52, c2 = 0.65, kd = 0.65: worst peak
   3.65 LSB, no overload, worst SQNR 71.4 dB (the plan's 72 dB target and the 3.7 LSB peak can't both hold on this
   grid; the peak wins, as the plan says).
+- **The coefficient search does not settle on one set** (model/derive_coefficients.py with the delays of the loopdelay
+  bench at ss_hot, design runs of 2026-12-21). On 2^14 codes it picked a 0.54, c2 0.59, kd 0.71 (72.2 dB, 3.68 LSB),
+  which reads 71.3 dB and 3.94 LSB on 2^15 codes; on 2^15 codes two runs picked a 0.46, c2 0.56, kd 0.68 (70.1 dB,
+  3.66 LSB) and a 0.46, c2 0.71, kd 0.56 (71.1 dB, 3.68 LSB, but 3.96 LSB on 2^16). Cause: the quantizer peak grows
+  with the record (0.1-0.26 LSB from 2^14 to 2^15 codes near the limit) and SQNR scatters by 0.5-1 dB between
+  records, more than the search's 0.3 dB keep rule resolves. Kept: 0.46/0.56/0.68, the lowest peak on every record
+  length tried (the plan puts the peak first), drawn in int2; on transistors the sine bench reads 0 overloads and
+  a peak of 3.18, 3.52, 3.69 and 3.00 LSB at tt, ss_hot, ss_cold and ff_cold. Next: judge the peak on a fixed
+  longer record or several sine phases.
+- **The loop-delay bench first read DAC2 against a wrong baseline at ss_hot** (benches/loopdelay.sp). Cause: flop P
+  held its arbitrary start state and flipped on the first measured edge. Fix: two clock falls run before the measured
+  ones, and every measured value is preset to -1 so that a failed measure stops the run.
 
 ## Amplifiers (ota1, ota2, cmfb, bias)
 - **The CM loop never crossed 0 dB when probed at the opamp outputs.** Cause: the CMFB loop closes inside the
@@ -167,6 +179,28 @@ Each failure met while designing: what was seen, its cause, the fix, and the run
   step limits before. The same setting passes or fails by chance: chgtol 1e-13, which ran through the 70 cycles,
   stopped the same way in the dc bench at tt (362 ns) and ss_hot (883 ns). Kept: the default tolerances. Removing the logic (d_cosim and its bridges)
   saved only 2 %, so the events of the logic are not what costs.
+- **The cause of the 'timestep too small' stops under chgtol 1e-13: a NaN from the kit's MOS junction model**
+  (design runs of 2026-12-21 on copies of the dc deck: tt stops at 362.548 ns, ss_hot at 882.859 ns, both
+  deterministic, with KLU and with the sparse solver alike). ngspice names no node, so the deck was run under gdb
+  with the SSE invalid-operation trap armed (MXCSR bit 7 cleared) a little before the stop: the first invalid
+  operation is a square root of a negative number in psp103.osdi, in the device xret.xmq3u (the 80 um series
+  NMOS of q3's output NAND) at tt and xret.xmq0p (q0's 32 um output PMOS) at ss_hot. The code is JUNCAP2's
+  SRH term, wsrhstep = 1 - sqrt(1 - 2 psi* / (vbi - vjsrh)), whose argument is zero to rounding once a drain
+  junction is forward-biased beyond vbi - 2 psi*: a Newton iterate that puts a fast output node about 0.6 V
+  beyond a rail gets a NaN current, and every smaller step from then on fails too. The OSDI model has no junction
+  limiting, so only the first iterate's distance from the solution keeps this away. With chgtol 1e-13 the steps
+  across the flop and comparator edges grow to about 70 ps and the predictor overshoots; at the default chgtol
+  they stay short. Removing xmq3u moved the tt run past 362.5 ns. Not fixed, since the model is the kit's. The
+  default tolerances stay, and the same check (gdb, trap on invalid operations) is how the test-mode stops of
+  RL3 are to be traced.
+- **A whole-modulator run in a folder with capitals converted nothing** (design run of 2026-12-21, root /tmp/helperA:
+  D stayed at 0). Cause: ngspice lower-cases d_cosim's sim_args, so the logic's .vvp was not found and the
+  co-simulation ran with no inputs, with only the warning 'mismatched XSPICE/co-simulator input counts'. Fix:
+  benches/larmod_bench.py refuses a project path with capitals and fails a run whose log carries that warning.
+- **A clock with no breakpoints costs more, not less** (40-cycle start-up copies at tt, 2026-12-21): a sine clock gave
+  21 % fewer accepted points but 55 % more Newton iterations and 45 % more rejected points; a tanh-shaped clock
+  stopped with KLU at 206 ns. The pulse's corners put short steps on the edges, where Newton then converges in a few
+  iterations. The pulse stays.
 - **No-overload bench at the band edge with 60 settle cycles: 4 overloads, peak 4.67 LSB at ss_cold** (sine bench,
   schematic, design run of 2026-12-21, the record cut to one period at 1.5625 MHz to save CPU). Cause: the -3 dBFS
   sine is on from power-up, and with it the start-up at ss_cold ends only near cycle 78 (x2 pinned at -11 LSB to
