@@ -24,67 +24,68 @@ doc/failures.md, and the datasheet is doc/datasheet.md.
 
 ## Results
 
-Schematic figures: transistors with estimated wire loads, devices silent in transient. They come from the
-verification run of `.ci/run` on a clean clone of commit 437ded2 (2026-12-21), `signoff run` of
-signoff/larmod.toml and signoff/larmod_int1.toml, benches as named. That run read sqndr_typical as 65.41 dB with
-the former SQNDR estimator, which was biased low (doc/failures.md). The 68.11 dB in the table is the corrected
-estimator of model/measure.py on the codes of that same spectrum run. The spectrum is out of CI since the next
-verification run (commit 3193fde), where the same simulation did not finish within its 115 minutes, so the row
-stands in signoff/pending. The model figures are from
-`make coefficients` and the design runs named in doc/failures.md. Every conversion bench picks its trim code at its
-corner from a short RC simulation: tt 16 (RC1 16.74 ns at code 16), ss_hot 5 (20.54 ns), ss_cold 6 (20.07 ns),
-ff_cold 30 (13.46 ns).
+Schematic figures: transistors with estimated wire loads, devices silent in transient. They come from `make signoff`
+(`signoff run` of signoff/larmod.toml and signoff/larmod_int1.toml) on commit 9379587 in the working tree,
+2026-12-21, benches as named; the CI run of the landing repeats them. Every conversion bench picks its trim code at
+its corner from a short RC simulation and prints it: tt 16 (RC1 16.74 ns at code 16), ss_hot 6 (20.54 ns), ss_cold
+7 (20.07 ns), ff_cold 29 (13.46 ns).
 
 | row (limit) | bench | tt | ss_hot | ss_cold | ff_cold | source |
 |---|---|---|---|---|---|---|
-| dc_code_error (<= 1 % FS) | dc | 0.223 % | 0.223 | 0.670 | 0.223 | schematic |
-| no_overload (0 cycles) | sine | 0 (peak 3.11 LSB) | 0 (3.42) | 0 (3.64) | 0 (3.05) | schematic |
-| power (<= 6 mW, tt) | dc | 3.30 mW | (2.72) | (2.72) | (3.83) | schematic |
-| startup (<= 2 us) | startup | 0.498 us | 0.492 | 0.502 | 0.498 | schematic |
-| sqndr_typical (>= 66 dB, tt) | spectrum (out of CI, `make spectrum`) | 68.11 dB (peak 3.60 LSB, 0 overloads) | | | | schematic |
-| opamp1 ugf MHz / pm deg / gain dB / cm_pm deg (>= 120 / 50 / 50 / 45) | ol1 | 214 / 60.4 / 64.9 / 54.8 | 153 / 63.8 / 60.0 / 53.4 | 232 / 61.4 / 67.0 / 53.5 | 272 / 58.1 / 66.8 / 53.3 | schematic |
-| opamp2 pm deg / cm_pm deg (>= 50 / 45) | ol2 | 57.9 / 57.5 | 63.7 / 52.9 | 61.7 / 55.7 | 53.2 / 56.0 | schematic |
+| dc_code_error (<= 1 % FS) | dc | 0.223 % | 0.446 | 0.223 | 0.223 | schematic |
+| no_overload (0 cycles) | sine | 0 (peak 3.18 LSB) | 0 (3.52) | 0 (3.69) | 0 (3.00) | schematic |
+| power (<= 6 mW, tt) | dc | 3.29 mW | (2.70) | (2.70) | (3.80) | schematic |
+| startup (<= 2 us) | startup | 0.498 us | 0.482 | 0.502 | 0.498 | schematic |
+| sqndr_typical (>= 66 dB, tt) | spectrum (out of CI, `make spectrum`) | 68.11 dB on the former coefficients (run of 437ded2) | | | | schematic |
+| opamp1 ugf MHz / pm deg / gain dB / cm_pm deg (>= 120 / 50 / 50 / 45) | ol1 | 215 / 60.2 / 65.0 / 54.8 | 153 / 63.6 / 60.2 / 53.4 | 231 / 61.2 / 67.2 / 53.5 | 273 / 57.9 / 66.9 / 53.2 | schematic |
+| opamp2 pm deg / cm_pm deg (>= 50 / 45) | ol2 | 57.6 / 57.4 | 63.3 / 52.7 | 61.3 / 55.7 | 52.9 / 55.9 | schematic |
 | dac1_step_sigma (<= 0.1 %) | dac1 | 0.044 % | | | | schematic, 30 seeds |
-| comparator_offset_sigma (stretch 5 mV) | cmp | 4.92 mV (met) | | | | schematic, 30 seeds |
+| comparator_offset_sigma (stretch 5 mV) | cmp | 4.91 mV (met) | | | | schematic, 30 seeds |
 | logic_bench, logic_reset (0) | logic, logic_reset | 0, 0 | | | | Icarus |
-| loop coefficients | make coefficients | a 0.52, c2 0.65, kd 0.65: worst peak 3.65 LSB over RC 0.95-1.05 | | | | model |
+| loop coefficients | make coefficients | a 0.46, c2 0.56, kd 0.68: worst peak 3.66 LSB, worst SQNR 70.1 dB over RC 0.95-1.05 (2^15 codes); ideal ceiling 72.5 dB | | | | model |
+
+The lost-DAC3 fault (tests/faults/lost_dac3.patch) is caught at every corner: 12, 14, 16 and 13 overloads at tt,
+ss_hot, ss_cold and ff_cold (peaks 6.4-7.9 LSB, design runs of the sine bench on a patched copy). CLK fall to the
+DAC unit drivers takes 0.55, 0.83, 0.85 and 0.38 ns at tt, ss_hot, ss_cold and ff_cold (benches/loopdelay.sp), over
+the plan's 0.3 ns at ss_hot. The crossings beyond the four corners are in doc/crossings.md: every row holds there.
 
 What is not yet met or built is listed in signoff/pending, which CI prints. The test mode runs end to end in the
-trim bench, which is out of CI for its cost (`make trim`); its last run met the RC rows at tt only
-(doc/datasheet.md). The spectrum bench is out of CI for the same reason (`make spectrum`).
+trim bench, which is out of CI for its cost (`make trim`); its last run, before this cut's trim array, met the RC
+rows at tt only (doc/datasheet.md). The spectrum bench is out of CI for the same reason (`make spectrum`).
 
 ## Commands
 
     make             # builds what the benches need: the logic for d_cosim (iverilog)
-    make conversion  # a short conversion at tt: the whole modulator from power-up, 90 cycles (about 6 CPU-minutes)
+    make conversion  # a short conversion at tt: the whole modulator from power-up, 90 cycles (about 4 CPU-minutes)
     make test        # pytest of the measurement code, then `signoff run` whole on every configuration in signoff/,
                      # then prints signoff/pending (what is not yet met)
 
-`make coefficients` re-derives the loop coefficients in the behavioural model (model/derive_coefficients.py).
+`make coefficients` re-derives the loop coefficients in the behavioural model (model/derive_coefficients.py, about
+15 minutes on 2 cores). `make crossings` runs each block's shortest bench at the crossings (sweeps/crossings.toml).
 `make trim` runs the test mode end to end at the four corners and `make spectrum` the SQNDR spectrum at tt, both for
 the record and out of CI for their cost.
 
 The project needs `signoff`, the project's sign-off tool (on this machine's PATH), besides ngspice, Icarus Verilog
 and the IHP SG13G2 kit under $PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
-OPEN means that every failing item stands in signoff/pending. `.ci/run` installs the Debian and Python packages that
-the project uses and calls `make all` and `make test`.
+OPEN means that every failing item stands in signoff/pending. `.ci/run` installs the Python packages that the
+project imports and calls `make all` and `make test`. The project must sit under a path with no capitals, since
+ngspice lower-cases the path of the d_cosim logic (benches/larmod_bench.py refuses such a path).
 
 ## Cost
 
-One whole-modulator cycle on transistors (ngspice 45, one thread, KLU, d_cosim logic, 1001 MOS, 547 rppd, 190
-cap_cmim) takes about 4.2 s of CPU at tt with Gear and steps of at most 1 ns (startup bench, 90 cycles from
-power-up, 376 s, alone on the machine). In steady state a cycle has 93 time points, 42 of them in the 1.3 ns after
-CLK rises and 47 in the 1.4 ns after it falls, and about 4.9 Newton iterations a point. The plan hoped for 1.5 s a
-cycle. The flash is 447 of the 1001 transistors. Relaxed solver tolerances ran faster but stopped with 'timestep
-too small' by chance (doc/failures.md), so the defaults stay.
+One whole-modulator cycle on transistors (ngspice 45, one thread, KLU, Gear with steps of at most 1 ns, d_cosim
+logic; 924 MOS, 547 rppd, 190 cap_cmim) costs 2.24 CPU-s at tt in `make conversion` (201.5 s for 90 cycles), against
+2.58 s for commit 737c229 (1001 MOS, 232.2 s), both run side by side on one 8-core machine on 2026-12-21: a ratio
+of 0.87. The plan's target is 0.3. The saving is the MOS count alone: SA2..SA6 are clocked-only comparators
+(strongarm_clocked, 47 MOS against 61) and each R flop keeps only the test-forcing device that it uses. The time
+points (about 92 a cycle, most of them in the nanosecond after each clock edge) and the Newton iterations (about
+4.9 an accepted point) did not change. Looser solver tolerances cut the iterations by a third but stop the run
+with 'timestep too small', traced to a NaN in the kit's junction model (doc/failures.md).
 
-CI on this 8-core machine (verification run of commit 437ded2, from a clean clone, 2026-12-21) took 105.5 minutes:
-`signoff run signoff/larmod.toml` 6095 s with 17 of its 83 runs at a time, then 224 s for
-signoff/larmod_int1.toml. The spectrum run alone lasted 101.6 minutes and set the wall time. The dc runs lasted up
-to 81 minutes, sine 43, startup 36, ol1 and ol2 4, and cmp 4.3 a sample, all sharing the cores under nice. In the
-next verification run (commit 3193fde) each command bench printed the CPU of its ngspice runs (cpu_s_NAME in its
-command.log): dc 3420-3819 s, sine 891-971 s and startup 538-586 s at the four corners, 6.0-6.5 s a cycle with the
-machine full against 4.2 s alone. Its spectrum did not finish within its 115 minutes, so the spectrum is out of CI
-and CI's wall time is now set by the dc runs (about 81 minutes). All of this is over the plan's budget of 180
-CPU-minutes and 35 minutes (finding R10, ci_budget in signoff/pending), and on a 2-core machine the run would not
-finish in CI's 120 minutes.
+`make signoff` on this machine (8 cores, one simulation a core, 2026-12-21) printed these CPU-s a run: dc 1499,
+1457, 1566, 1636 (520 cycles: 2.8-3.1 s a cycle), sine 381, 375, 429, 427 (145 cycles), startup 245, 235, 258, 256
+(90 cycles), at tt, ss_hot, ss_cold and ff_cold; cmp 18.6 CPU-minutes for its 30 samples. The conversion benches
+sum to 146 CPU-minutes and the whole run to about 200 CPU-minutes, with the lost-DAC3 fault's four sine runs.
+The specification part took 28 minutes and the whole of `make signoff` 35 minutes, set by the dc runs. That is
+over the plan's 180 CPU-minutes (ci_budget in signoff/pending). A 2-core machine as fast as this one would need
+about 100 minutes, and the machine of the earlier CI runs took about 1.6 times this machine's CPU a cycle. The last landed CI (commit 737c229) took 5377 s on its machine.
