@@ -88,4 +88,8 @@ with 'timestep too small', traced to a NaN in the kit's junction model (doc/fail
 sum to 146 CPU-minutes and the whole run to about 200 CPU-minutes, with the lost-DAC3 fault's four sine runs.
 The specification part took 28 minutes and the whole of `make signoff` 35 minutes, set by the dc runs. That is
 over the plan's 180 CPU-minutes (ci_budget in signoff/pending). A 2-core machine as fast as this one would need
-about 100 minutes, and the machine of the earlier CI runs took about 1.6 times this machine's CPU a cycle. The last landed CI (commit 737c229) took 5377 s on its machine.
+about 100 minutes, and the machine of the earlier CI runs took about 1.6 times this machine's CPU a cycle.
+
+`.ci/run` on a clean clone of e101fe4 with an empty HOME, on the same machine, took 34.6 minutes and 207
+CPU-minutes (the specification part 1676 s, the faults 394 s), with both configurations SIGNOFF OPEN and exit 0.
+The last landed CI (commit 737c229) took 5377 s on its machine.
