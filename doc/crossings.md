@@ -2,8 +2,8 @@
 
 The four sign-off corners cover slow and cold (ss_cold). Before the corners count as closed, each block's shortest
 bench was also run at the crossings that the specification's ranges allow: fast MOS hot at low supply, and the
-passives against the transistors. `make crossings` runs them from sweeps/crossings.toml. No row reads these runs,
-and the table holds them to the rows' limits by hand.
+passives against the transistors. `make crossings` runs them from sweeps/crossings.toml, which adds the three
+corners to signoff/larmod.toml, so `signoff sim` also prints each row's verdict there. CI does not run them.
 
 | crossing | MOS | supply | temp | rppd, cap_cmim |
 |---|---|---|---|---|
