@@ -200,7 +200,7 @@ DC_PER = 160              # cycles at each DC level: 32 to settle, 128 averaged 
 SINE = (80, 64)           # settle from power-up: with the sine on, ss_cold recovers by cycle 78; record: one period at the band edge
 SPECTRUM = (64, 1024)     # 40 of start-up and 24 in the loop: the spectrum sets CI's wall time
 TRIM_START = 60           # TEST_RC rises once the start-up is over at every corner (0.50-0.61 us, startup bench)
-TRIM_CYCLES = 280         # test mode: arming, a first ramp and 16 half-ramps; at ss_cold the 17th reversal came at 3.08 us
+TRIM_CYCLES = 320         # test mode: arming, two first ramps and 16 half-ramps to the 18th reversal (about 310 at ss_hot)
 STARTUP_CYCLES = 90       # 0.9 us from the supply ramp (the row's limit is 2 us): codes valid 20 cycles before the end
 SAVES_CONV = ["v(d2)", "v(d1)", "v(d0)", "v(xdut.x2p)-v(xdut.x2n)"]
 
@@ -265,10 +265,11 @@ def bench_trim():
     rc16 = rc_probe(16)
     print(f"rc16_ns = {rc16 * 1e9:.4f}")
     code_rc = m.trim_code(rc16)
-    # power-up, converting a zero input, then TEST_RC rises mid-conversion (R6), 3 ns after a CLK rise; trim code 16
+    # power-up, converting a -3 dBFS sine at the band edge, then TEST_RC rises mid-conversion (R6, R15), 3 ns after a
+    # CLK rise; trim code 16
     cycles = TRIM_START + TRIM_CYCLES
     test_at = TRIM_START * T + CLK_DELAY + 3e-9
-    params = dict(trim=16, test_at=test_at)
+    params = dict(trim=16, test_at=test_at, sine_amp=m.FS * 10 ** (-3 / 20), sine_freq=1.5625e6)
     saves = ["v(tcount7)", "v(tcount6)", "v(tcount5)", "v(tcount4)", "v(tcount3)", "v(tcount2)", "v(tcount1)",
              "v(tcount0)", "v(xdut.tl)"]
     # steps of at most 0.1 ns: with larger ones the test-mode run stopped with 'timestep too small' at tt (1 ns: 1.24 us;

@@ -38,7 +38,8 @@ rq0 q0s q0 50
 * bridges with real delays
 aadc [clk test_rc tl q6 q5 q4 q3 q2 q1 q0] [dclk dtr dtl dq6 dq5 dq4 dq3 dq2 dq1 dq0] abridge
 .model abridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p)
-alogic [dclk dtr dtl dq6 dq5 dq4 dq3 dq2 dq1 dq0] [dd2 dd1 dd0 dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0] larmod_logic
+alogic [dclk dtr dtl dq6 dq5 dq4 dq3 dq2 dq1 dq0] [dd2 dd1 dd0 dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0 dchop dblank]
++ larmod_logic
 .model larmod_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/logic/larmod_logic.vvp"] delay=100p)
 adac [dd2 dd1 dd0 dt7 dt6 dt5 dt4 dt3 dt2 dt1 dt0] [d2 d1 d0 t7 t6 t5 t4 t3 t2 t1 t0] dbridge
 .model dbridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)

@@ -113,18 +113,22 @@ brings the test; until then the row stands in signoff/pending.
      - A CHOP toggle turns each comparator's stored decision into its opposite, so the test latch sees set and
        reset together and may misfire: one misfire reads RC 9.7 % low.
      - blocks rc_inferred, rc_trimmed once CHOP is built
-     - Not built yet: the sequencer blanks the latch's set and reset for one cycle and toggles CHOP inside the
-       blank, two or three cycles after a reversal. retime's test latch already has the blank input in the plan's
-       port list.
-     - signoff/pending (review_R14). Later: logic bench (blank and CHOP order), trim bench with every toggle.
+     - The sequencer raises BLANK for one CLK cycle on the rise where it sees reversal 2, 4, ..., 16 (two or three
+       cycles after the analog reversal) and toggles CHOP at the CLK fall inside it (rtl/larmod_logic.sv). BLANK
+       gates the set and the reset of retime's test latch (six MOS), so tl holds while SA1 and SA7 swap.
+     - logic bench: BLANK lasts one cycle, CHOP toggles once inside each BLANK and after every second reversal, and a
+       latch model that misfires on a toggle outside a blank never misfires (tb/larmod_logic_tb.sv). retime bench: a
+       set and a reset that come inside a blank wait for its end (check_errors 0 at tt and ss_cold; 2 with BLANK
+       held low). At the slowest ramps (14.7 cycles a half-ramp) x1 is 58 mV from the trip point at the blank, not
+       70 mV (logic bench, printed). Later: the trim bench with every toggle.
    * - R15
      - When test mode starts with x1 beyond the top trip point (after an overload, or one entry in ten at -3 dBFS)
        the first reversal comes at once and the first counted half-ramp is long: up to +3.7 %.
      - blocks rc_inferred after an overload
-     - Not built yet: the count runs from the second reversal after arming to the 18th (the logic of this cut
-       counts from the first to the 17th).
-     - signoff/pending (review_R15). Later: logic bench with entry beyond each trip point; trim bench entering
-       from a running -3 dBFS conversion.
+     - The count runs from the synchronised second reversal after arming to the 18th (rtl/larmod_logic.sv), and the
+       trim bench enters test mode from a running -3 dBFS conversion at the band edge.
+     - logic bench: entry at x1 = +-400 and +-520 mV, beyond either trip point, with the latch on either side and
+       with +-15 mV offsets, gives 168-169 against 169 for the nominal ramp. Later: the trim bench at every corner.
    * - R16
      - The reversal delay t_rev spreads over the corners by twice its allotment; at ff_cold the count error reaches
        the 3 % limit before the tap switches are counted.

@@ -1,14 +1,10 @@
 // larmod_logic: output encoder and the test-mode RC sequencer of the Larmod modulator.
 //
-// Encoder: flop R's thermometer code q[6:0] (stable from nT+T/2 to (n+1)T+T/2) is encoded by counting its ones
-// (a bubble costs one LSB) and registered at CLK rise: d = popcount(q), latency one cycle. D has no reset (R8).
-//
-// Test mode: TEST_RC and the analog test latch tl are asynchronous; each passes a two-flop synchroniser. A measurement
-// is armed by a synchronised 0->1 of TEST_RC after >= 2 cycles at 0. From the first reversal of tl (any edge of the
-// synchronised tl) after arming to the 17th, every CLK cycle is counted (16 half-ramps; R1, R6). The count saturates
-// at 255. A watchdog ends the measurement with 255 after 64 cycles without a reversal while armed. tcount shows the
-// count once valid and holds it until TEST_RC returns to 0; while the synchronised TEST_RC is 0 the sequencer is held
-// in reset and tcount is 0 (gated, so it is 0 even before the first clock edge of the reset). No initial blocks.
+// The encoder counts the ones of flop R's thermometer code q and registers them at CLK rise (one cycle latency, no
+// reset). In test mode the sequencer counts every CLK cycle from the synchronised second reversal of the test latch to
+// the 18th (16 half-ramps, quantised once) and shows the count on tcount until TEST_RC falls. After every second
+// reversal it toggles CHOP, which swaps SA1 and SA7, inside a one-cycle BLANK of the test latch. A synchronised TEST_RC
+// of 0 holds all but the encoder in reset, and 64 cycles without a reversal end a measurement with 255.
 `timescale 1ns/1ps
 module larmod_logic (
     input  logic       clk,
@@ -16,9 +12,11 @@ module larmod_logic (
     input  logic       tl,
     input  logic [6:0] q,
     output logic [2:0] d,
-    output logic [7:0] tcount
+    output logic [7:0] tcount,
+    output logic       chop,
+    output logic       blank
 );
-    // ---- encoder and D register (no reset)
+    // encoder and D register
     logic [2:0] ones;
     always_comb begin
         ones = 3'd0;
@@ -26,7 +24,7 @@ module larmod_logic (
     end
     always_ff @(posedge clk) d <= ones;
 
-    // ---- synchronisers (two flops each); tl_s3 keeps the previous synchronised tl for edge detection
+    // synchronisers
     logic tr_s1, tr_s2;
     logic tl_s1, tl_s2, tl_s3;
     always_ff @(posedge clk) begin
@@ -36,53 +34,62 @@ module larmod_logic (
         tl_s2 <= tl_s1;
         tl_s3 <= tl_s2;
     end
-    wire rev = tl_s2 ^ tl_s3;   // a reversal: any edge of the synchronised tl
+    wire reversal = tl_s2 ^ tl_s3;
 
-    // ---- sequencer, held in (synchronous) reset while the synchronised TEST_RC is 0
-    logic [1:0] low;            // shifts in ones while TEST_RC is 0: 2'b11 = at least 2 cycles at 0
-    logic       armed;          // a measurement runs (armed, not done)
-    logic       started;        // the first reversal has been seen: every cycle counts
-    logic [4:0] revs;           // reversals seen since arming (1..17)
-    logic [5:0] wd;             // cycles since arming or since the last reversal
+    // sequencer
+    logic [1:0] low;            // 2'b11 after at least 2 cycles at 0
+    logic       armed;
+    logic [4:0] reversals;      // seen since arming
+    logic [5:0] idle;           // cycles since arming or since the last reversal
     logic [7:0] count;
     logic       valid;
+    wire        counting = |reversals[4:1];
 
     always_ff @(posedge clk) begin
+        blank <= 1'b0;
         if (!tr_s2) begin
-            low     <= {low[0], 1'b1};
-            armed   <= 1'b0;
-            started <= 1'b0;
-            revs    <= 5'd0;
-            wd      <= 6'd0;
-            count   <= 8'd0;
-            valid   <= 1'b0;
+            low       <= {low[0], 1'b1};
+            armed     <= 1'b0;
+            reversals <= 5'd0;
+            idle      <= 6'd0;
+            count     <= 8'd0;
+            valid     <= 1'b0;
         end else begin
-            low <= 2'b00;                       // a later 0->1 needs 2 new cycles at 0
-            if (low == 2'b11) begin             // first cycle high after >= 2 cycles low: arm
+            low <= 2'b00;
+            if (low == 2'b11) begin
                 armed <= 1'b1;
             end else if (armed) begin
-                if (started) count <= (count == 8'd255) ? 8'd255 : count + 8'd1;
-                if (rev) begin
-                    wd   <= 6'd0;
-                    revs <= revs + 5'd1;
-                    if (revs == 5'd0) begin     // first reversal: counting starts from this edge
-                        started <= 1'b1;
-                        count   <= 8'd0;
-                    end
-                    if (revs == 5'd16) begin    // 17th reversal: 16 half-ramps done
+                if (counting && count != 8'd255) count <= count + 8'd1;
+                if (reversal) begin
+                    idle      <= 6'd0;
+                    reversals <= reversals + 5'd1;
+                    if (reversals == 5'd17) begin
                         armed <= 1'b0;
                         valid <= 1'b1;
+                    end else if (reversals[0]) begin
+                        blank <= 1'b1;
                     end
-                end else if (wd == 6'd63) begin // 64 cycles without a reversal: out of range
+                end else if (idle == 6'd63) begin // 64 cycles without a reversal: out of range
                     armed <= 1'b0;
                     valid <= 1'b1;
                     count <= 8'd255;
                 end else begin
-                    wd <= wd + 6'd1;
+                    idle <= idle + 6'd1;
                 end
             end
         end
     end
 
     assign tcount = (tr_s2 && valid) ? count : 8'd0;
+
+    // CHOP toggles at the CLK fall inside each blank, after reversals 2, 4, ..., 16, so the comparators are straight
+    // for reversals 1-2, 5-6, 9-10, 13-14 and 17-18 and swapped for the others. A half-ramp lasts
+    // |V(i+1) - V(i)| / slope, so over the 16 half-ramps from reversal 2 to 18 the two end reversals weigh one and the
+    // inner ones two. The reversals of one kind that are all inner (3, 5, ..., 17) alternate in sign, and those of the
+    // other kind weigh +1 -2 +2 -2 +2 -2 +2 -2 +1, so both offsets drop out whichever kind comes first.
+    logic chop_state;
+    always_ff @(negedge clk) chop_state <= tr_s2 & (chop_state ^ blank);
+
+    // gated so that CHOP is 0 from the first edge of the reset, even at power-up
+    assign chop = tr_s2 & chop_state;
 endmodule

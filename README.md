@@ -82,6 +82,11 @@ points (about 92 a cycle, most of them in the nanosecond after each clock edge) 
 4.9 an accepted point) did not change. Looser solver tolerances cut the iterations by a third but stop the run
 with 'timestep too small', traced to a NaN in the kit's junction model (doc/failures.md).
 
+Side by side again on 2026-12-22 (`make conversion` of each commit at once on one 8-core machine), 737c229 took
+317.6 CPU-s and ddde9c5 290.4 s, a ratio of 0.91. A third attempt, one shared clock chain for SA2..SA6 (868 MOS),
+took 298.9 s with 6.5 % more time points and was dropped (doc/failures.md). Three attempts are recorded, and the
+cost target stays unmet (ci_budget in signoff/pending).
+
 `make signoff` on this machine (8 cores, one simulation a core, 2026-12-21) printed these CPU-s a run: dc 1499,
 1457, 1566, 1636 (520 cycles: 2.8-3.1 s a cycle), sine 381, 375, 429, 427 (145 cycles), startup 245, 235, 258, 256
 (90 cycles), at tt, ss_hot, ss_cold and ff_cold; cmp 18.6 CPU-minutes for its 30 samples. The conversion benches

@@ -233,3 +233,15 @@ Each failure met while designing: what was seen, its cause, the fix, and the run
   spread between two runs on one machine is over 10 %, so a 1089-cycle run can't be held inside CI's 120 minutes.
   Fix for now: the spectrum is out of CI (`make spectrum`) and sqndr_typical stands in signoff/pending. The real
   fix is a cheaper cycle (ci_budget).
+- **Fewer transistors did not make the cycle cheaper: one shared clock chain for SA2..SA6** (the third attempt at the
+  cost target, design runs of 2026-12-22, not committed). The five clocked comparators' own clock chains (14 MOS
+  each) were replaced by one chain of about five times the width in flash.sp, sized until SA2..SA6 sampled within
+  -3..+2 ps of SA1 at the four corners (flash bench); thresholds unchanged at ss_hot. The modulator went from 924
+  to 868 MOS. `make conversion` at tt side by side on one machine: 298.9 CPU-s against 290.4 s for ddde9c5 and
+  317.6 s for 737c229, with 7870 accepted time points against 7391 (+6.5 %); the CPU per accepted point fell by 3.3 %
+  for 6 % fewer transistors. A baseline deck with rusage (90 cycles, tt): 7392 accepted and 1833 rejected points,
+  36,102 Newton iterations, matrix load 263 of about 300 s. The rejections are truncation-error rejections (itl4 40
+  changed nothing), and the logic and rshunt cost under 2 %. The change was dropped. The cost is points times
+  iterations times the evaluation of every device, small or not, and the points follow the edges; cutting devices
+  buys about half its share. With three attempts recorded (the first landing's cuts, 0.87x of 737c229, and this one),
+  ci_budget stays pending with its best figure.
