@@ -164,7 +164,8 @@ runs of the whole modulator (RL1-RL10). A second reading worked the budgets acro
        only the forcing device that it uses: 924 MOS against 1001 and 10 % less CPU a cycle (40-cycle start-up copies
        at tt, side by side: 2.50 and 2.25 CPU-s). cmp costs about a seventh (RL7), and CI runs one simulation a core
        (RL8). Loosened tolerances were traced instead of taken: their stops are a NaN from the kit's junction model
-       (doc/failures.md). The 1.2 CPU-s target is not met.
+       (doc/failures.md). The 1.2 CPU-s target is not met. A third attempt, one shared clock chain for SA2..SA6,
+       removed 56 MOS but added 6.5 % time points and saved nothing (doc/failures.md).
      - the CPU that every bench prints (cpu_s_NAME); README, Cost. ci_budget stands in signoff/pending.
    * - RL2
      - SA1 and SA7 trip 20-70 mV beyond their thresholds in test mode outside tt.
@@ -175,8 +176,10 @@ runs of the whole modulator (RL1-RL10). A second reading worked the budgets acro
    * - RL3
      - The trim bench needs steps of at most 0.1 ns, so it costs 50-80 CPU-minutes a corner.
      - blocks the trim rows in CI
-     - Not fixed in this cut. The conversion runs' stops under loosened tolerances were traced to a NaN from the
-       kit's junction model (doc/failures.md), and the same method is to be used on the test-mode stops.
+     - Not fixed. With 1 ns steps a zero-input entry at tt ran through (TCOUNT as with 0.1 ns, about four times a
+       conversion cycle's CPU), but from a -3 dBFS entry the runs stop (tt 608.6 ns, ss_cold 949.4 ns, ss_hot
+       2.37 us); at tt the first invalid operation is in the kit's PSP model of flop R1's master gate, which test
+       mode leaves transparent (doc/failures.md). The trim bench keeps 0.1 ns steps.
      - signoff/pending (rc_inferred, rc_trimmed).
    * - RL4
      - CLK fall to the DAC edges is 0.55 ns at tt, not the 0.15 ns that the coefficients assumed.

@@ -245,3 +245,13 @@ Each failure met while designing: what was seen, its cause, the fix, and the run
   iterations times the evaluation of every device, small or not, and the points follow the edges; cutting devices
   buys about half its share. With three attempts recorded (the first landing's cuts, 0.87x of 737c229, and this one),
   ci_budget stays pending with its best figure.
+- **Test mode with 1 ns steps: through at tt from a zero input, 'timestep too small' from a -3 dBFS entry** (RL3,
+  copies of the trim deck with the step limit raised from 0.1 to 1 ns, design runs of 2026-12-22). Entering from a
+  zero-input conversion, with the logic of ddde9c5, the tt run went through: TCOUNT 174 as with 0.1 ns steps, 17
+  reversals, half-ramps growing from 104 to 111 ns over the run, 2459 CPU-s for 241 cycles (about 12.5 CPU-s a
+  test-mode cycle, four times a conversion cycle, with 240 accepted points a cycle from the self-timed loops).
+  Entering from a running -3 dBFS conversion (R6, R15) the tt run stopped 3.5 ns after TEST_RC rose (608.56 ns),
+  the ss_cold run at 949.4 ns and the ss_hot run at 2.37 us. Traced as before (gdb, the SSE invalid-operation trap armed shortly before the
+  stop): the first invalid operation is again in psp103.osdi, in xret.xr1.xm2, the PMOS of flop R1's master
+  transmission gate, which test mode leaves transparent. Not fixed: the trim bench keeps steps of at most 0.1 ns,
+  and RL3 stays open.
