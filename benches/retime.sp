@@ -5,7 +5,7 @@ retime: flops R and P, output skew and edges, test latch and test forcing (clkge
 * 12u/4u (~30 fF each), a logic input (1u/0.5u) and 15 fF of wire; each pqb a DAC3 unit (dacunit2) and 10 fF of wire;
 * tl the logic's synchroniser (one inverter) and 5 fF.
 * The flops have no reset: .ic puts R and P at 0 (the bench's defined start); cycle 0 then flushes them.
-* Cycle codes (0..7): 0 7 0 7 0 3 4 1 6 2 5 3; test mode from 123.3 ns to 183.3 ns, BLANK over a set and a reset.
+* Cycle codes (0..7): 0 7 0 7 0 3 4 1 6 2 5 3; test mode from 123.3 ns to 183.3 ns.
 vdd vdd 0 {vdd}
 vdl vdl 0 {vdd}
 vss vss 0 0
@@ -18,7 +18,7 @@ xlcp clkcb clkc vdl vdl sg13_lv_pmos w=14u l=0.13u ng=7
 xlcn clkcb clkc vss vss sg13_lv_nmos w=7u l=0.13u ng=7
 xcwc clkc vss cparasitic c=20f
 xcwr clkr vss cparasitic c=20f
-vth6 th60 0 pwl(0.00n 0 11.95n 0 12.05n {vdd} 21.95n {vdd} 22.05n 0 31.95n 0 32.05n {vdd} 41.95n {vdd} 42.05n 0 132.25n 0 132.35n {vdd} 140.65n {vdd} 140.75n 0 172.25n 0 172.35n {vdd} 177.95n {vdd} 178.05n 0)
+vth6 th60 0 pwl(0.00n 0 11.95n 0 12.05n {vdd} 21.95n {vdd} 22.05n 0 31.95n 0 32.05n {vdd} 41.95n {vdd} 42.05n 0 132.25n 0 132.35n {vdd} 140.65n {vdd} 140.75n 0 172.25n 0 172.35n {vdd})
 rth6 th60 thermo6 50
 vth5 th50 0 pwl(0.00n 0 11.95n 0 12.05n {vdd} 21.95n {vdd} 22.05n 0 31.95n 0 32.05n {vdd} 41.95n {vdd} 42.05n 0 81.95n 0 82.05n {vdd} 91.95n {vdd} 92.05n 0)
 rth5 th50 thermo5 50
@@ -30,14 +30,11 @@ vth2 th20 0 pwl(0.00n 0 11.95n 0 12.05n {vdd} 21.95n {vdd} 22.05n 0 31.95n 0 32.
 rth2 th20 thermo2 50
 vth1 th10 0 pwl(0.00n 0 11.95n 0 12.05n {vdd} 21.95n {vdd} 22.05n 0 31.95n 0 32.05n {vdd} 41.95n {vdd} 42.05n 0 51.95n 0 52.05n {vdd} 71.95n {vdd} 72.05n 0 81.95n 0 82.05n {vdd})
 rth1 th10 thermo1 50
-vth0 th00 0 pwl(0.00n 0 11.95n 0 12.05n {vdd} 21.95n {vdd} 22.05n 0 31.95n 0 32.05n {vdd} 41.95n {vdd} 42.05n 0 51.95n 0 52.05n {vdd} 152.25n {vdd} 152.35n 0 160.65n 0 160.75n {vdd} 179.95n {vdd} 180.05n 0)
+vth0 th00 0 pwl(0.00n 0 11.95n 0 12.05n {vdd} 21.95n {vdd} 22.05n 0 31.95n 0 32.05n {vdd} 41.95n {vdd} 42.05n 0 51.95n 0 52.05n {vdd} 152.25n {vdd} 152.35n 0 160.65n 0 160.75n {vdd})
 rth0 th00 thermo0 50
 vtest te0 0 pwl(0 0 123.25n 0 123.35n {vdd} 183.25n {vdd} 183.35n 0)
 rtest te0 test 50
-* BLANK (the logic, around a CHOP toggle): over SA7's set at 172.3 ns and SA1's reset at 180 ns
-vblank bl0 0 pwl(0 0 169.95n 0 170.05n {vdd} 175.95n {vdd} 176.05n 0 178.95n 0 179.05n {vdd} 181.95n {vdd} 182.05n 0)
-rblank bl0 blank 50
-xdut thermo6 thermo5 thermo4 thermo3 thermo2 thermo1 thermo0 test blank tl clkr q6 q5 q4 q3 q2 q1 q0 pqb6 pqb5 pqb4 pqb3 pqb2 pqb1 pqb0 vdd vss retime
+xdut thermo6 thermo5 thermo4 thermo3 thermo2 thermo1 thermo0 test tl clkr q6 q5 q4 q3 q2 q1 q0 pqb6 pqb5 pqb4 pqb3 pqb2 pqb1 pqb0 vdd vss retime
 * ---- loads: the DAC units' input inverters (a separate supply, so the power figure is retime's and clkgen's alone)
 .subckt dacin d vdl vss
 xp n0 d vdl vdl sg13_lv_pmos w=12u l=0.13u ng=2
@@ -77,7 +74,7 @@ xcwt tl vss cparasitic c=5f
 .ic v(xdut.xr0.m)=0 v(xdut.s0)={vdd} v(xdut.xp6.m)={vdd} v(xdut.sp6)=0 v(xdut.xp5.m)={vdd} v(xdut.sp5)=0
 .ic v(xdut.xp4.m)={vdd} v(xdut.sp4)=0 v(xdut.xp3.m)={vdd} v(xdut.sp3)=0 v(xdut.xp2.m)={vdd} v(xdut.sp2)=0
 .ic v(xdut.xp1.m)={vdd} v(xdut.sp1)=0 v(xdut.xp0.m)={vdd} v(xdut.sp0)=0 v(tl)=0
-.save v(blank) v(vdd) i(vdd) v(clk) v(clkr) v(test) v(tl) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(pqb6) v(pqb5) v(pqb4) v(pqb3) v(pqb2) v(pqb1) v(pqb0) v(thermo6) v(thermo0)
+.save v(vdd) i(vdd) v(clk) v(clkr) v(test) v(tl) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) v(pqb6) v(pqb5) v(pqb4) v(pqb3) v(pqb2) v(pqb1) v(pqb0) v(thermo6) v(thermo0)
 .tran 50p 200n
 .control
 run
@@ -139,24 +136,7 @@ let m = -1
 meas tran m find v(pqb3) at=135n
 let nerr = nerr + (m lt vhi)
 let nmeas = nmeas + (m gt -0.5)
-* blank: SA7's set (172.3 ns) waits for the blank's end (176 ns), and so does SA1's reset (180 ns, blank to 182 ns)
-let m = -1
-meas tran m find v(tl) at=175n
-let nerr = nerr + (m gt vlo)
-let nmeas = nmeas + (m gt -0.5)
-let m = -1
-meas tran m find v(tl) at=177.5n
-let nerr = nerr + (m lt vhi)
-let nmeas = nmeas + (m gt -0.5)
-let m = -1
-meas tran m find v(tl) at=181.5n
-let nerr = nerr + (m lt vhi)
-let nmeas = nmeas + (m gt -0.5)
-let m = -1
-meas tran m find v(tl) at=182.9n
-let nerr = nerr + (m gt vlo)
-let nmeas = nmeas + (m gt -0.5)
-if nmeas < 216
+if nmeas < 212
   echo "error: a functional check found no value"
   quit 1
 end

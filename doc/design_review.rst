@@ -114,12 +114,13 @@ brings the test; until then the row stands in signoff/pending.
        reset together and may misfire: one misfire reads RC 9.7 % low.
      - blocks rc_inferred, rc_trimmed once CHOP is built
      - The sequencer raises BLANK for one CLK cycle on the rise where it sees reversal 2, 4, ..., 16 (two or three
-       cycles after the analog reversal) and toggles CHOP at the CLK fall inside it (rtl/larmod_logic.sv). BLANK
-       gates the set and the reset of retime's test latch (six MOS), so tl holds while SA1 and SA7 swap.
+       cycles after the analog reversal) and toggles CHOP at the CLK fall inside it (rtl/larmod_logic.sv). A blank
+       gate for retime's test latch (six MOS) was built and taken out again: with it the dc bench stopped at
+       ff_cold (doc/failures.md), so the latch is not blanked in this landing (signoff/pending, review_R14).
      - logic bench: BLANK lasts one cycle, CHOP toggles once inside each BLANK and after every second reversal, and a
-       latch model that misfires on a toggle outside a blank never misfires (tb/larmod_logic_tb.sv). retime bench: a
-       set and a reset that come inside a blank wait for its end (check_errors 0 at tt and ss_cold; 2 with BLANK
-       held low). At the slowest ramps (14.7 cycles a half-ramp) x1 is 58 mV from the trip point at the blank, not
+       latch model that misfires on a toggle outside a blank never misfires (tb/larmod_logic_tb.sv). With the blank
+       gate, the retime bench's set and reset inside a blank waited for its end (check_errors 0 at tt and ss_cold; 2
+       with BLANK held low; design runs). At the slowest ramps (14.7 cycles a half-ramp) x1 is 58 mV from the trip point at the blank, not
        70 mV (logic bench, printed). Later: the trim bench with every toggle.
    * - R15
      - When test mode starts with x1 beyond the top trip point (after an overload, or one entry in ten at -3 dBFS)

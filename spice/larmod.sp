@@ -12,10 +12,10 @@ xint1 inp inn x1p x1n q6 q5 q4 q3 q2 q1 q0 trim4 trim3 trim2 trim1 trim0 test_rc
 xint2 x1p x1n x2p x2n q6 q5 q4 q3 q2 q1 q0 pqb6 pqb5 pqb4 pqb3 pqb2 pqb1 pqb0 trim4 trim3 trim2 trim1 trim0 ib2
 + vrefp vrefn vdd vss int2
 xflash x2p x2n x1p x1n test_rc clkc vrefp vrefn th6 th5 th4 th3 th2 th1 th0 vdd vss flash
-xret th6 th5 th4 th3 th2 th1 th0 test_rc blank tl clkr q6 q5 q4 q3 q2 q1 q0 pqb6 pqb5 pqb4 pqb3 pqb2 pqb1 pqb0 vdd vss
+xret th6 th5 th4 th3 th2 th1 th0 test_rc tl clkr q6 q5 q4 q3 q2 q1 q0 pqb6 pqb5 pqb4 pqb3 pqb2 pqb1 pqb0 vdd vss
 + retime
 xlogic clkc test_rc tl q6 q5 q4 q3 q2 q1 q0 d2 d1 d0 tcount7 tcount6 tcount5 tcount4 tcount3 tcount2 tcount1 tcount0
-+ chop blank vdd vss larmod_logic
++ vdd vss larmod_logic
 * --- estimated wire loads between blocks
 xw1p x1p vss cparasitic c=20f $ x1 to int2's R12 and the two comparator taps, ~150 um
 xw1n x1n vss cparasitic c=20f $ as x1p

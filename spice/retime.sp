@@ -8,7 +8,7 @@
 * Test mode (test = 1): R's clock is held low (ckr = 0), so R's slaves are off and the forcing devices set q6..q4 = 0,
 * q2..q0 = 1 and q3's flop to 0, at once; q3 = NAND(R3's slave, NOT tl) = tl, with no flop after the latch. P keeps
 * clocking on q, so pqb6..pqb4 = 1, pqb2..pqb0 = 0 and pqb3 = NOT tl one clkr edge late (DAC3 unit 4 then balances DAC2 unit 4).
-.subckt retime thermo6 thermo5 thermo4 thermo3 thermo2 thermo1 thermo0 test blank tl clkr q6 q5 q4 q3 q2 q1 q0 pqb6 pqb5 pqb4 pqb3 pqb2 pqb1 pqb0 vdd vss
+.subckt retime thermo6 thermo5 thermo4 thermo3 thermo2 thermo1 thermo0 test tl clkr q6 q5 q4 q3 q2 q1 q0 pqb6 pqb5 pqb4 pqb3 pqb2 pqb1 pqb0 vdd vss
 * ---- test inverter: forcing of R6..R3 and R's clock gate
 xmt1 testb test vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  $ testb, static: drives 4 forcing pmos and one NAND input
 xmt2 testb test vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ testb
@@ -88,23 +88,16 @@ xcp1 pqb1 vss cap_cmim w=1.7u l=1.7u  $ dummy
 xmp0p pqb0 sp0 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8  $ as q6
 xmp0n pqb0 sp0 vss vss sg13_lv_nmos w=20u l=0.13u ng=5  $ as q6
 xcp0 pqb0 vss cap_cmim w=1.7u l=1.7u  $ dummy
-* ---- test latch: tlb = NOT(test (thermo0 + blank) (thermo6 NOT blank + tl)), tl = NOT tlb. test = 0: tl = 0 (preset);
-*      thermo6 = 1 sets (SA7 above SA1, so thermo0 = 1 too); thermo0 = 0 resets; otherwise tl holds through the feedback.
-*      blank = 1 (one CLK cycle around each CHOP toggle) ignores set and reset, so tl holds while SA1 and SA7 swap.
-xmlb1 blankb blank vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  $ blankb for the set path
-xmlb2 blankb blank vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ blankb
+* ---- test latch: tlb = NOT(test thermo0 (thermo6 + tl)), tl = NOT tlb. test = 0: tl = 0 (preset); thermo6 = 1 sets
+*      (SA7 above SA1, so thermo0 = 1 too); thermo0 = 0 resets; otherwise tl holds through the feedback
 xml1 tlb test vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  $ preset pull-up, static
-xml2 tlb thermo0 nu1 vdd sg13_lv_pmos w=3u l=0.13u ng=1  $ reset pull-up: tlb = 1 when SA1 goes low; 3u for the stack
-xml2b nu1 blank vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1  $ reset only outside the blank
+xml2 tlb thermo0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  $ reset pull-up: tlb = 1 when SA1 goes low
 xml3 tlb thermo6 nl1 vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ hold pull-up: tlb stays 1 while thermo6 = 0 and tl = 0
-xml3b tlb blankb nl1 vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ ... and while blanked
 xml4 nl1 tl vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ series with xml3
-xml5 tlb thermo6 nl4 vss sg13_lv_nmos w=2.5u l=0.13u ng=1  $ set: thermo6 = 1 pulls tlb low (4-stack, ~3 fF on SA7)
-xml5b nl4 blankb nl2 vss sg13_lv_nmos w=2.5u l=0.13u ng=1  $ set only outside the blank
+xml5 tlb thermo6 nl2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1  $ set: thermo6 = 1 pulls tlb low (3-stack 1.5u: ~0.5u, loads SA7 little)
 xml6 tlb tl nl2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1  $ hold: tl = 1 keeps tlb low
-xml7 nl2 thermo0 nl3 vss sg13_lv_nmos w=2u l=0.13u ng=1  $ series: SA1 high
-xml7b nl2 blank nl3 vss sg13_lv_nmos w=2u l=0.13u ng=1  $ or blanked: SA1 cannot reset
-xml8 nl3 test vss vss sg13_lv_nmos w=2u l=0.13u ng=1  $ series: test mode
+xml7 nl2 thermo0 nl3 vss sg13_lv_nmos w=1.5u l=0.13u ng=1  $ series: SA1 high
+xml8 nl3 test vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1  $ series: test mode
 xml9 tl tlb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ tl: the port (logic synchroniser, ~7 fF), the feedback and tlq's inverter
 xml10 tl tlb vss vss sg13_lv_nmos w=1u l=0.13u ng=1  $ tl
 xml11 tlq tl vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2  $ tlq = NOT tl for q3's NAND: ~85 fF (80u + 2u of gate) in ~100 ps

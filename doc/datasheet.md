@@ -36,11 +36,12 @@ DAC3 the inverted previous code from flop P.
 2. The logic counts every CLK cycle from the second reversal after arming to the 18th (16 half-ramps):
    N T = 16 (6.0 RC1 + 2 t_rev), where t_rev is the delay from a trip point to the reversal. The first reversal
    is not a count end, because x1 may enter test mode beyond a trip point (after an overload), and then the first
-   half-ramp is long. After reversals 2, 4, ..., 16 the logic raises BLANK for one CLK cycle, which makes the test
-   latch ignore SA1 and SA7, and toggles CHOP at the CLK fall inside it. CHOP swaps the input pairs of SA1 and SA7 and their outputs, so
-   successive top and successive bottom reversals see each comparator's offset with opposite signs and the offsets
-   cancel in the count. Each half-ramp lasts |V(i+1) - V(i)| / slope, so the end reversals weigh one and the inner
-   ones two.
+   half-ramp is long. After reversals 2, 4, ..., 16 the logic raises BLANK for one CLK cycle and toggles CHOP at
+   the CLK fall inside it. CHOP is to swap the input pairs of SA1 and SA7 and their outputs, and BLANK to make the
+   test latch ignore them meanwhile, so that successive top and successive bottom reversals see each comparator's
+   offset with opposite signs and the offsets cancel in the count (each half-ramp lasts |V(i+1) - V(i)| / slope,
+   so the end reversals weigh one and the inner ones two). Neither is wired into the circuit yet: SA1 and SA7 run
+   unchopped (signoff/pending).
 3. RC1 = (N T - 32 t_rev) / 96; code = round((16.7 ns / RC1 - 0.7024) / 0.0186), clipped to 0..31
    (model/measure.py: rc_from_count, trim_code).
 

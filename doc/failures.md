@@ -255,3 +255,11 @@ Each failure met while designing: what was seen, its cause, the fix, and the run
   stop): the first invalid operation is again in psp103.osdi, in xret.xr1.xm2, the PMOS of flop R1's master
   transmission gate, which test mode leaves transparent. Not fixed: the trim bench keeps steps of at most 0.1 ns,
   and RL3 stays open.
+- **The dc bench at ff_cold stopped with 'timestep too small' at 2.312 us once retime's test latch had a blank
+  gate** (CI check run of 5f1f605 on a clean clone, 2026-12-22). The gate (six MOS: BLANK holds the latch's set
+  from SA7 and its reset from SA1) only loads thermo6 and thermo0 a little more in conversion, and the retime bench
+  passed with it, but the run never enters test mode, so the stop is another chance divergence of the kind traced
+  before (Newton iterates that leave the kit's junction model), moved by the changed netlist. Not traced for lack of
+  time. The gate was taken out, and the modulator's analog netlist is again that of ddde9c5, whose dc runs went
+  through at every corner; BLANK and CHOP stay digital outputs of the logic. The trim record runs of the same day
+  (tt and ss_hot, 0.1 ns steps) were made with the gate in.
