@@ -49,6 +49,13 @@ ss_hot, ss_cold and ff_cold (peaks 6.4-7.9 LSB, design runs of the sine bench on
 DAC unit drivers takes 0.55, 0.83, 0.85 and 0.38 ns at tt, ss_hot, ss_cold and ff_cold (benches/loopdelay.sp), over
 the plan's 0.3 ns at ss_hot. The crossings beyond the four corners are in doc/crossings.md: every row holds there.
 
+The logic (rtl/larmod_logic.sv) now counts from the second reversal after arming to the 18th and drives CHOP and
+BLANK for SA1/SA7's chopping; its Icarus bench passes with offsets, entries beyond the trip points and aborts, but
+CHOP and BLANK are not yet wired into the circuit (review_R13, review_R14). The trim bench, entering from a -3 dBFS
+conversion, gave at tt TCOUNT 177, RC1 inferred 2.18 % off (row 3 %) and a trimmed RC 1.63 % off (code 15), and at
+ss_hot 225, 7.6 % and 6.71 % (code 3 against 6), in design runs of 2026-12-22 (trim_record, schematic, steps of at
+most 0.1 ns, 31-40 CPU-minutes each, with a blank gate in retime's latch that this landing leaves out).
+
 What is not yet met or built is listed in signoff/pending, which CI prints. The test mode runs end to end in the
 trim bench, which is out of CI for its cost (`make trim`); its last run, before this cut's trim array, met the RC
 rows at tt only (doc/datasheet.md). The spectrum bench is out of CI for the same reason (`make spectrum`).
@@ -98,3 +105,10 @@ about 100 minutes, and the machine of the earlier CI runs took about 1.6 times t
 `.ci/run` on a clean clone of e101fe4 with an empty HOME, on the same machine, took 34.6 minutes and 207
 CPU-minutes (the specification part 1676 s, the faults 394 s), with both configurations SIGNOFF OPEN and exit 0.
 The last landed CI (commit 737c229) took 5377 s on its machine.
+
+`.ci/run` on a clean clone of 80f768f with an empty HOME (2026-12-22, on the same 8-core machine while two other
+simulations ran beside it) took 50.1 minutes and exited 0, with both configurations SIGNOFF OPEN (the specification
+part 2514 s, the faults 487 s). Its benches printed dc 2059, 1876, 1926, 2112 CPU-s, sine 603, 529, 538, 606 and
+startup 319, 302, 304, 329 at tt, ss_hot, ss_cold and ff_cold: 192 CPU-minutes for the conversion benches and
+about 250 with the block benches and the four fault runs, over the 180-minute budget. The rows' figures are those
+of 9379587 to the last digit, since the analog netlist is the same.
