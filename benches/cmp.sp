@@ -21,7 +21,7 @@ vclk ck0 0 pulse(0 {vdd} 4.95n 100p 100p 4.9n 10n)
 rclk ck0 clk 50
 vslf sl0 0 pwl(0 0 10n 0 10.1n {slf*vdd})
 rslf sl0 self 50
-xdut inp inn rm rm clk self outp outn vdd vss strongarm
+xdut inp inn inp inn rm rm clk self outp outn vdd vss strongarm
 * next stage: flop R's D input (an inverter) and the test latch input, plus wire
 xlp1 lp outp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xln1 lp outp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1

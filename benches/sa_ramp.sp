@@ -13,7 +13,7 @@ rip ips inp 1k
 rin ins inn 1k
 vrp refp 0 {vrefn+20/28*(vrefp-vrefn)}
 vrn refn 0 {vrefn+8/28*(vrefp-vrefn)}
-xsa inp inn refp refn clk self outp outn vdd 0 strongarm
+xsa inp inn inp inn refp refn clk self outp outn vdd 0 strongarm
 .control
 * the modulator's settings (benches/modulator.sp)
 option method=gear

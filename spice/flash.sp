@@ -2,10 +2,12 @@
 * load: thermo[k] one retime flop input (+ the test latch for thermo0/6); xp/xn from ota2, tp/tn from ota1 (test mode only)
 * sized for: thresholds within 1 mV of the ladder at every corner; ladder 36 uA; TG Ron < 3 kohm at ss_cold (input tau < 0.2 ns)
 * Drain/source areas and perimeters are left at 0: the kit's subckt computes them from w and ng.
-* Test mode (test = 1): SA1 (k = 0) and SA7 (k = 6) take tp/tn through TG taps and run self-timed; the others keep x.
+* Test mode (test = 1): SA1 (k = 0) and SA7 (k = 6) run self-timed and sample tp/tn (x1) through their own wide TGs
+* straight onto the gates (strongarm); their x taps open. The others keep x.
 * Only SA1 and SA7 run self-timed, so SA2..SA6 are strongarm_clocked (strongarm without the mode mux, same sampling edge).
-* SA1/SA7 see x through a TG that opens in normal mode, plus an off TG's drain (the x1 tap). The other five see the same
-* network as two passives: a 2-square rppd (~590 ohm, the on TG's Ron at tt) and a 15 fF cap_cmim (the two TGs' drains).
+* SA1/SA7 see x through a TG that opens in test mode. The other five see the same network as two passives: a 2-square
+* rppd (~590 ohm, the on TG's Ron at tt) and a 15 fF cap_cmim (the TG's drain; SA1/SA7 also carry their test TGs'
+* junctions on the sampled gates).
 * strongarm samples its four gates, so the seven comparators' kickback stays off the x bus and the ladder while they decide,
 * and the input network only has to settle in the 5 ns precharge (tau < 0.2 ns).
 .subckt flash xp xn tp tn test clk vrefp vrefn thermo6 thermo5 thermo4 thermo3 thermo2 thermo1 thermo0 vdd vss
@@ -47,21 +49,17 @@ xct14 t14 vss cap_cmim w=10u l=10u  $ 150 fF, tap t14 (0.6 V, both gates of SA4)
 xct16 t16 vss cap_cmim w=10u l=10u  $ 150 fF, tap t16
 xct18 t18 vss cap_cmim w=10u l=10u  $ 150 fF, tap t18
 xct20 t20 vss cap_cmim w=10u l=10u  $ 150 fF, tap t20
-* ---- test buffers: TG gates of SA1/SA7 and their self inputs
+* ---- test buffers: x tap gates of SA1/SA7 and their self inputs
 xmtb1p testb test vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  $ testb, drives 4 TG gates
 xmtb1n testb test vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ testb
 xmtb2p testi testb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  $ test, drives 4 TG gates and two self inputs
 xmtb2n testi testb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ test
-* ---- comparator k = 6 (SA7): refp = t20, refn = t8, threshold +257.1 mV; x tap open in normal mode, x1 tap in test mode
+* ---- comparator k = 6 (SA7): refp = t20, refn = t8, threshold +257.1 mV; x tap on in normal mode, x1 on its test TGs
 xm6xpn xp testb ip6 vss sg13_lv_nmos w=4u l=0.13u ng=2  $ x tap nmos: wide for Ron < 3 kohm at 0.6 V, ss_cold 1.08 V
 xm6xpp xp testi ip6 vdd sg13_lv_pmos w=8u l=0.13u ng=2  $ x tap pmos: carries the upper half of the range
 xm6xnn xn testb in6 vss sg13_lv_nmos w=4u l=0.13u ng=2  $ as xm6xpn
 xm6xnp xn testi in6 vdd sg13_lv_pmos w=8u l=0.13u ng=2  $ as xm6xpp
-xm6tpn tp testi ip6 vss sg13_lv_nmos w=4u l=0.13u ng=2  $ x1 tap nmos, same size: x1 sees what x sees
-xm6tpp tp testb ip6 vdd sg13_lv_pmos w=8u l=0.13u ng=2  $ x1 tap pmos
-xm6tnn tn testi in6 vss sg13_lv_nmos w=4u l=0.13u ng=2  $ as xm6tpn
-xm6tnp tn testb in6 vdd sg13_lv_pmos w=8u l=0.13u ng=2  $ as xm6tpp
-xsa6 ip6 in6 t20 t8 clk testi thermo6 ob6 vdd vss strongarm
+xsa6 ip6 in6 tp tn t20 t8 clk testi thermo6 ob6 vdd vss strongarm
 * ---- comparator k = 5: refp = t18, refn = t10, threshold +171.4 mV; passive copy of the tap network
 xr5p xp ip5 vss rppd w=1u l=2u b=0  $ ~590 ohm: the on TG's Ron at tt
 xr5n xn in5 vss rppd w=1u l=2u b=0  $ same
@@ -92,16 +90,12 @@ xr1n xn in1 vss rppd w=1u l=2u b=0  $ as xr5n
 xc1p ip1 vss cap_cmim w=3.2u l=3.2u  $ as xc5p
 xc1n in1 vss cap_cmim w=3.2u l=3.2u  $ as xc5n
 xsa1 ip1 in1 t10 t18 clk thermo1 ob1 vdd vss strongarm_clocked
-* ---- comparator k = 0 (SA1): refp = t8, refn = t20, threshold -257.1 mV; taps as SA7's
+* ---- comparator k = 0 (SA1): refp = t8, refn = t20, threshold -257.1 mV; tap as SA7's
 xm0xpn xp testb ip0 vss sg13_lv_nmos w=4u l=0.13u ng=2  $ as xm6xpn
 xm0xpp xp testi ip0 vdd sg13_lv_pmos w=8u l=0.13u ng=2  $ as xm6xpp
 xm0xnn xn testb in0 vss sg13_lv_nmos w=4u l=0.13u ng=2  $ as xm6xnn
 xm0xnp xn testi in0 vdd sg13_lv_pmos w=8u l=0.13u ng=2  $ as xm6xnp
-xm0tpn tp testi ip0 vss sg13_lv_nmos w=4u l=0.13u ng=2  $ as xm6tpn
-xm0tpp tp testb ip0 vdd sg13_lv_pmos w=8u l=0.13u ng=2  $ as xm6tpp
-xm0tnn tn testi in0 vss sg13_lv_nmos w=4u l=0.13u ng=2  $ as xm6tnn
-xm0tnp tn testb in0 vdd sg13_lv_pmos w=8u l=0.13u ng=2  $ as xm6tnp
-xsa0 ip0 in0 t8 t20 clk testi thermo0 ob0 vdd vss strongarm
+xsa0 ip0 in0 tp tn t8 t20 clk testi thermo0 ob0 vdd vss strongarm
 * ---- estimated wire loads along the seven comparators
 xcwxp xp vss cparasitic c=10f
 xcwxn xn vss cparasitic c=10f

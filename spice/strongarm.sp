@@ -1,13 +1,15 @@
 * strongarm: double-pair StrongARM comparator, outp = 1 when inp-inn > refp-refn; NOR SR latch holds the decision
-* load: one flop D input of retime plus, for SA1/SA7, the test latch (about 5 fF each output); inputs from ota2 and the ladder
-* sized for: decision <= 2 ns at 1 mV clocked at ss_cold 1.08 V; self-timed loop 2.7 ns at tt (trip latency 2.3 ns); offset sigma <= 5 mV
+* load: one flop D input of retime plus, for SA1/SA7, the test latch (about 5 fF each output); inputs from ota2 and the ladder, tp/tn from ota1 (test mode)
+* sized for: decision <= 2 ns at 1 mV clocked at ss_cold 1.08 V; self-timed loop 3.4 ns at tt; offset sigma <= 5 mV
 * Drain/source areas and perimeters (as ad ps pd) are left at 0: the kit's subckt computes them from w and ng.
 * self = 0: clki = clk (evaluate on rise, precharge on fall). self = 1: clki = NOT(decided), an asynchronous loop
 * (evaluate -> xb or yb rises -> precharge -> x, y high -> evaluate again), so the SR latch tracks the input.
 * The four gates are sampled: TGs open before the tail turns on (clkt = clki after 2 inverters) and close again only
 * after precharge has begun, so evaluation kickback stays on the floating gates, equal on the signal and reference
 * pairs at balance, and the ladder and ota2 see almost none of it (unsampled, it moved the thresholds by 1.5x).
-.subckt strongarm inp inn refp refn clk self outp outn vdd vss
+* Self-timed (test mode), tp/tn (x1) and the references are sampled again through wide TGs of their own, because the
+* 2u/4u TGs pass 0.47 V at 11 kohm at ss_cold 1.08 V and left the lower gates 15-35 mV off in the short precharge.
+.subckt strongarm inp inn tp tn refp refn clk self outp outn vdd vss
 * ---- sampling TGs: on while en = NOR(clki, clkt) = 1, i.e. only in precharge
 xms1n inp en ga vss sg13_lv_nmos w=2u l=0.13u ng=1  $ tracks with tau ~0.3 ns (Ron ~2 kohm at ss_cold, 135 fF): settled in the 5 ns precharge
 xms1p inp enb ga vdd sg13_lv_pmos w=4u l=0.13u ng=1  $ pmos half of the TG, carries the upper inputs
@@ -68,11 +70,9 @@ xm35 nb dn vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1  $ NAND(self, dn): self-timed p
 xm36 nb self vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1  $ NAND(self, dn)
 xm37 nb dn n2 vss sg13_lv_nmos w=0.3u l=2u ng=1  $ NAND(self, dn) series nmos
 xm38 n2 self vss vss sg13_lv_nmos w=0.3u l=2u ng=1  $ NAND(self, dn) series nmos
-* The slow NAND sets the self-timed loop period, 2.7 ns at tt (3.3 ss_cold, 1.8 ff_cold) where 0.13 um devices gave
-* 0.85 ns: the gates are sampled only in precharge, and each evaluation kicks them, so a fast loop left the kick on
-* the gates and moved the trip point by +20 mV (tt) to +70 mV (ss_cold, in the whole modulator) behind the x1 tap's
-* 3 kOhm. With it the trip points on a 4.3 mV/ns ramp lie within 1.4 mV of the ladder's at tt, ss_cold and ff_cold
-* (trip latency 2.3-3.0 ns, characterised in the trim bench as t_rev). In clocked mode nb stays at 1 (self = 0).
+* The slow NAND sets the self-timed loop period (3.4 ns at tt in the cmp bench, 4.5 ns at ss_cold in the tripshift
+* bench, with the test TGs' enable on nb) where 0.13 um devices gave 0.85 ns: each evaluation kicks the gates, and a
+* fast loop left too short a precharge to return the kick. In clocked mode nb stays at 1 (self = 0).
 xm39 clki na vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  $ NAND(na, nb): clki, drives the TG control and the clkt chain
 xm40 clki nb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  $ NAND(na, nb)
 xm41 clki na n3 vss sg13_lv_nmos w=1u l=0.13u ng=1  $ NAND(na, nb) series nmos, 2x for the stack
@@ -89,4 +89,23 @@ xm53 en clki vss vss sg13_lv_nmos w=1u l=0.13u ng=1  $ NOR: fast fall on clki, d
 xm54 en clkt vss vss sg13_lv_nmos w=1u l=0.13u ng=1  $ NOR
 xm55 enb en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ enb drives 4 TG pmos gates (16u)
 xm56 enb en vss vss sg13_lv_nmos w=1u l=0.13u ng=1  $ enb
+* ---- self-timed sampling: wide TGs from x1 and the references, on from nb rising to nb falling (one gate ahead of
+*      clki), so they open before the tail turns on; off in clocked mode, where they only add their junctions.
+*      Placed last, so the devices above keep their mismatch draws.
+xmt1n tp ent ga vss sg13_lv_nmos w=8u l=0.13u ng=2  $ 2.8 kohm at 0.47 V, ss_cold 1.08 V: tau 0.45 ns with the gate
+xmt1p tp entb ga vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xmt2n refn ent gb vss sg13_lv_nmos w=8u l=0.13u ng=2
+xmt2p refn entb gb vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xmt3n tn ent gc vss sg13_lv_nmos w=8u l=0.13u ng=2
+xmt3p tn entb gc vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xmt4n refp ent gd vss sg13_lv_nmos w=8u l=0.13u ng=2
+xmt4p refp entb gd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xmt5 ex nb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  $ ex = NAND(nb, self)
+xmt6 ex self vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmt7 ex nb nx vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmt8 nx self vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmt9 ent ex vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2  $ ent: 4 TG nmos gates (32u), falls before clkt rises
+xmt10 ent ex vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmt11 entb ent vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2  $ entb: 4 TG pmos gates (64u)
+xmt12 entb ent vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 .ends strongarm
