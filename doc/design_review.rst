@@ -104,9 +104,10 @@ brings the test; until then the row stands in signoff/pending.
        each, 1.4 % of RC per sigma, against the 3 % and 5 % rows. Also filed as case 2 of the issue on the second
        plan review.
      - blocks rc_inferred, rc_trimmed on mismatch
-     - Not built yet: CHOP (swap the signal and reference pairs of SA1 and SA7 and their outputs after every second
-       reversal) changes the flash, retime and the logic. The offset itself is measured: cmp bench, 4.92 mV sigma
-       over 30 seeds at tt.
+     - Not built in the circuit yet: the logic drives CHOP. A circuit CHOP (a crossed set of test TGs, the clocked
+       TGs gated off in test mode, an output mux for the test latch; 53 MOS with the blank) ran on the tripshift
+       bench at tt and ss_cold without a misfire, but moved the ss_cold trips 17-26 mV further out and was not
+       landed (doc/failures.md). The offset itself is measured: cmp bench, 4.90 mV sigma over 30 seeds at tt.
      - signoff/pending (review_R13). Later (test mode issue): model and logic bench with opposite offsets, a
        transistor trim case with opposite offsets.
    * - R14
@@ -171,16 +172,22 @@ runs of the whole modulator (RL1-RL10). A second reading worked the budgets acro
    * - RL2
      - SA1 and SA7 trip 20-70 mV beyond their thresholds in test mode outside tt.
      - blocks rc_inferred, rc_trimmed
-     - Not fixed in this cut. It is the next issue's first task (a short bench with the modulator's kick paths,
-       then a fix at the cause).
-     - signoff/pending (rc_inferred, rc_trimmed).
+     - Partly fixed. benches/tripshift.sp reproduces the shift with int1, the flash and the test latch. Its first
+       cause, the precharge kick returning through the x1 tap and the sampling TG in series, is removed: SA1 and
+       SA7 sample x1 and their taps through wide TGs of their own (1724eba; last-trip errors -2.9/-15.6 mV at tt,
+       -12.2/0.0 ss_hot, +8.8/+25.6 ss_cold, -10.2/-30.8 ff_cold, schematic). The second, int1's output CM
+       after the entry kick, has a design (a test-mode summing-node clamp and a slow cmfb path: errors within
+       +-8 mV but ff_cold's -8.0/-14.5) that is not landed (doc/failures.md). The trim bench was not rerun.
+     - benches/tripshift.sp at four corners; signoff/pending (rc_inferred, rc_trimmed).
    * - RL3
      - The trim bench needs steps of at most 0.1 ns, so it costs 50-80 CPU-minutes a corner.
      - blocks the trim rows in CI
      - Not fixed. With 1 ns steps a zero-input entry at tt ran through (TCOUNT as with 0.1 ns, about four times a
        conversion cycle's CPU), but from a -3 dBFS entry the runs stop (tt 608.6 ns, ss_cold 949.4 ns, ss_hot
        2.37 us); at tt the first invalid operation is in the kit's PSP model of flop R1's master gate, which test
-       mode leaves transparent (doc/failures.md). The trim bench keeps 0.1 ns steps.
+       mode leaves transparent (doc/failures.md). With Sparse 1.3 in place of KLU the tt run got 566 ns into
+       test mode before stopping, on an overflow in the PSP model of flop P5 (doc/failures.md). The trim bench
+       keeps 0.1 ns steps.
      - signoff/pending (rc_inferred, rc_trimmed).
    * - RL4
      - CLK fall to the DAC edges is 0.55 ns at tt, not the 0.15 ns that the coefficients assumed.

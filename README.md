@@ -24,28 +24,30 @@ doc/failures.md, and the datasheet is doc/datasheet.md.
 
 ## Results
 
-Schematic figures: transistors with estimated wire loads, devices silent in transient. They come from `make signoff`
-(`signoff run` of signoff/larmod.toml and signoff/larmod_int1.toml) on commit 9379587 in the working tree,
-2026-12-21, benches as named; the CI run of the landing repeats them. Every conversion bench picks its trim code at
-its corner from a short RC simulation and prints it: tt 16 (RC1 16.74 ns at code 16), ss_hot 6 (20.54 ns), ss_cold
-7 (20.07 ns), ff_cold 29 (13.46 ns).
+Schematic figures: transistors with estimated wire loads, devices silent in transient. The conversion rows and cmp
+come from `signoff run signoff/larmod.toml` on commit 1724eba with the conversion decks on Sparse 1.3 (this
+landing's benches/modulator.sp), 2026-12-22, the opamp and DAC rows from the run of 9379587 (2026-12-21; their
+circuits have not changed since). Every conversion bench picks its trim code at its corner from a short RC
+simulation and prints it: tt 16 (RC1 16.74 ns at code 16), ss_hot 6 (20.54 ns), ss_cold 7 (20.07 ns), ff_cold 29
+(13.46 ns).
 
 | row (limit) | bench | tt | ss_hot | ss_cold | ff_cold | source |
 |---|---|---|---|---|---|---|
-| dc_code_error (<= 1 % FS) | dc | 0.223 % | 0.446 | 0.223 | 0.223 | schematic |
-| no_overload (0 cycles) | sine | 0 (peak 3.18 LSB) | 0 (3.52) | 0 (3.69) | 0 (3.00) | schematic |
-| power (<= 6 mW, tt) | dc | 3.29 mW | (2.70) | (2.70) | (3.80) | schematic |
-| startup (<= 2 us) | startup | 0.498 us | 0.482 | 0.502 | 0.498 | schematic |
+| dc_code_error (<= 1 % FS) | dc | 0.223 % | 0.223 | 0.446 | 0.223 | schematic |
+| no_overload (0 cycles) | sine | 0 (peak 3.18 LSB) | 0 (3.52) | 0 (3.55) | 0 (2.86) | schematic |
+| power (<= 6 mW, tt) | dc | 3.28 mW | (2.70) | (2.70) | (3.81) | schematic |
+| startup (<= 2 us) | startup | 0.498 us | 0.482 | 0.562 | 0.498 | schematic |
 | sqndr_typical (>= 66 dB, tt) | spectrum (out of CI, `make spectrum`) | 68.11 dB on the former coefficients (run of 437ded2) | | | | schematic |
 | opamp1 ugf MHz / pm deg / gain dB / cm_pm deg (>= 120 / 50 / 50 / 45) | ol1 | 215 / 60.2 / 65.0 / 54.8 | 153 / 63.6 / 60.2 / 53.4 | 231 / 61.2 / 67.2 / 53.5 | 273 / 57.9 / 66.9 / 53.2 | schematic |
 | opamp2 pm deg / cm_pm deg (>= 50 / 45) | ol2 | 57.6 / 57.4 | 63.3 / 52.7 | 61.3 / 55.7 | 52.9 / 55.9 | schematic |
 | dac1_step_sigma (<= 0.1 %) | dac1 | 0.044 % | | | | schematic, 30 seeds |
-| comparator_offset_sigma (stretch 5 mV) | cmp | 4.91 mV (met) | | | | schematic, 30 seeds |
+| comparator_offset_sigma (stretch 5 mV) | cmp | 4.90 mV (met) | | | | schematic, 30 seeds |
 | logic_bench, logic_reset (0) | logic, logic_reset | 0, 0 | | | | Icarus |
 | loop coefficients | make coefficients | a 0.46, c2 0.56, kd 0.68: worst peak 3.66 LSB, worst SQNR 70.1 dB over RC 0.95-1.05 (2^15 codes); ideal ceiling 72.5 dB | | | | model |
 
-The lost-DAC3 fault (tests/faults/lost_dac3.patch) is caught at every corner: 12, 14, 16 and 13 overloads at tt,
-ss_hot, ss_cold and ff_cold (peaks 6.4-7.9 LSB, design runs of the sine bench on a patched copy). CLK fall to the
+The lost-DAC3 fault (tests/faults/lost_dac3.patch) is caught at three corners: 10, 15 and 17 overloads at tt,
+ss_hot and ff_cold (peaks 6.7, 5.6 and 6.4 LSB, the fault runs of the same verification run), while its ss_cold run
+stops with 'timestep too small' at 224 ns and gives no value (signoff/pending, doc/failures.md). CLK fall to the
 DAC unit drivers takes 0.55, 0.83, 0.85 and 0.38 ns at tt, ss_hot, ss_cold and ff_cold (benches/loopdelay.sp), over
 the plan's 0.3 ns at ss_hot. The crossings beyond the four corners are in doc/crossings.md: every row holds there.
 
@@ -55,6 +57,10 @@ CHOP and BLANK are not yet wired into the circuit (review_R13, review_R14). The 
 conversion, gave at tt TCOUNT 177, RC1 inferred 2.18 % off (row 3 %) and a trimmed RC 1.63 % off (code 15), and at
 ss_hot 225, 7.6 % and 6.71 % (code 3 against 6), in design runs of 2026-12-22 (trim_record, schematic, steps of at
 most 0.1 ns, 31-40 CPU-minutes each, with a blank gate in retime's latch that this landing leaves out).
+Since then SA1 and SA7 sample x1 through test TGs of their own (1724eba). The tripshift bench (benches/tripshift.sp:
+int1, the flash and the test latch in test mode, schematic, design runs of 2026-12-22) gives their last-trip errors
+against +-257.1 mV: -2.9 and -15.6 mV at tt, -12.2 and 0.0 at ss_hot, +8.8 and +25.6 at ss_cold, -10.2 and -30.8 at
+ff_cold (SA7, SA1). The trim bench has not been rerun on this circuit.
 
 What is not yet met or built is listed in signoff/pending, which CI prints. The test mode runs end to end in the
 trim bench, which is out of CI for its cost (`make trim`); its last run, before this cut's trim array, met the RC

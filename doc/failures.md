@@ -263,3 +263,69 @@ Each failure met while designing: what was seen, its cause, the fix, and the run
   time. The gate was taken out, and the modulator's analog netlist is again that of ddde9c5, whose dc runs went
   through at every corner; BLANK and CHOP stay digital outputs of the logic. The trim record runs of the same day
   (tt and ss_hot, 0.1 ns steps) were made with the gate in.
+- **Test-mode trip shift, first cause: the lower sampled gate behind the x1 tap** (RL2; benches/tripshift.sp, a
+  short bench with int1, the flash and retime's test latch in test mode, TEST_RC at 200 ns, 1 us at 0.1 ns steps,
+  schematic). SA1 and SA7 used to see x1 through a TG tap into the same node as their clocked TGs, so each
+  precharge kick had to return through two switches in series near mid-rail. In 1724eba they sample x1 and their
+  ladder taps through wide TGs of their own (8u/16u) straight onto the four sampled gates, enabled from the
+  self-timed loop. The tripshift bench then gave these last-trip errors against +-257.1 mV (SA7, SA1; negative is
+  inside the window): tt -2.9 and -15.6 mV, ss_hot -12.2 and 0.0, ss_cold +8.8 and +25.6, ff_cold -10.2 and -30.8,
+  where the trim bench had shown 20-70 mV outside. The remaining span error follows x1's common mode, which sat
+  18-35 mV above the ladder's at tt, ss_hot and ff_cold: a CM difference between the signal and reference pairs
+  changes their gm ratio, so both trips move inward, and CHOP cannot cancel a span error.
+- **Test-mode trip shift, second cause: int1's output CM** (design runs of 2026-12-22 on the tripshift bench). Two
+  parts, both from ota1's weak input-CM rejection (0.2-0.3 V of output CM per volt, the tail at 0.24 V and 6.3 kOhm,
+  the CMFB's DC gain about 2). Opening the input switches kicks the summing-node CM up by about 0.34 V, and in test
+  mode only DAC1 unit 4 (70 kOhm a side) brings it back, with a 310 ns time constant: at tt the summing CM at the
+  trips fell from 299 to 27 mV and x1's CM followed from 72.6 to 3.1 mV. The static CM error of ota1 alone is
+  -0.1, -4.6, -24.8 and +5.8 mV at tt, ss_hot, ss_cold and ff_cold. Tried: a tail three times wider (output
+  conductance up, offsets worse), a tail diode matched to the tail's Vds (spread 31 to 17 mV only), a slow path
+  sourcing into ctl (wrong sign, +90 mV), a slow amplifier driving the ctl sink directly (up to -10.7 mV left), a
+  clamp alone with the former cmfb (ss_cold trips +41 mV outward, since the static -25 mV is then exposed). The
+  design that worked adds a test-mode clamp of 10 kOhm from each summing node to each reference rail, switched at
+  the rail end, and a slow integrating path in cmfb (5 uA pair into 1.5 pF trimming the ctl diode current); the
+  static CM error is then -0.2 to -1.8 mV at every corner. Tripshift last-trip errors with it (SA7, SA1): tt +1.7
+  and +6.0 mV, ss_hot -1.6 and +4.5, ss_cold -0.3 and +1.4, ff_cold -8.0 and -14.5, with x1's CM within about 3 mV
+  of the rail midpoint only from 600-800 ns on (the slow path winds up during the entry kick). The ladder taps
+  themselves sit 9-24 mV below the midpoint at the deciding sample, pulled by the comparators' own sampling. ol1
+  and ol2 still met their rows at tt and ss_hot (ol1 214.4 MHz, 60.1 deg, CM 53.4 deg at tt), and ota1 with its
+  cmfb draws 1.69 mW at tt. Not landed: the conversion benches were not run on it in time (cmfb is shared by both
+  opamps), so it is kept on the local branch cm-wip and rc_inferred stays pending.
+- **CHOP for SA1 and SA7 in the circuit: works, but not landed** (design runs of 2026-12-22, kept on the local
+  branch chop-wip). A second, crossed set of test TGs (refp to ga, tn to gb, refn to gc, tp to gd) with its own
+  enable, an output mux for the test latch, and a blank gate in retime's latch: 22 MOS a comparator and 53 in all.
+  The clocked sampling TGs also run in the self-timed loop and drive the references onto gb and gd every
+  precharge, so they must be gated off in test mode (en = NOR(clki, clkt, self)). The tripshift bench at tt and
+  ss_cold ran with CHOP toggled inside the blank after every second reversal and no misfire, and the retime bench
+  passed its blank case. But at ss_cold the last trips moved 17-26 mV further out than without CHOP (the doubled
+  load on the enable NAND delays the test TGs; not traced), a faster enable NAND gave a misfire after the first
+  toggle at ss_cold, and the cmp row moved from 4.895 to 4.902 mV. Not landed; review_R13 and review_R14 stay in
+  signoff/pending.
+- **ff_cold conversion runs stopped with 'timestep too small' after 1724eba** (verification run of 2026-12-22:
+  sine at 1.182 us and dc at 4.712 us; tt, ss_hot and ss_cold went through). Traced on the sine deck by trapping
+  the first invalid floating-point operation (a preloaded handler that arms the SSE trap and names the OSDI
+  instance from the evaluation's handle): the first one is in the kit's PSP model of xflash.xsa0.xmt8, the lower
+  device of SA1's test-enable NAND, whose inner node nx is held in conversion only by the upper device near its
+  threshold. No
+  overflow or division by zero came before it, in the models or in the linear solver. The same deck with ngspice's
+  Sparse 1.3 in place of KLU ran through (sine 0 overloads, peak 2.861 LSB, 462.7 CPU-s; dc 0.223 %, 1865.8
+  CPU-s). ngspice refactors a KLU matrix on the pivot order of its first
+  factorization and takes a new order only on an exactly zero pivot (src/maths/KLU/klusmp.c, SMPluFac), so a
+  pivot that has become small mid-run can throw a Newton iterate far off. That this is the mechanism is not
+  proven, since the two solvers round differently. The conversion decks now use Sparse 1.3 (benches/modulator.sp):
+  the sine run at tt cost 397 CPU-s against 356.8 with KLU in the verification run, about 11 % more. With it every
+  conversion row ran through at the four corners (verification run of 2026-12-22), but the lost-DAC3 copy's sine
+  run at ss_cold stopped at 224 ns, where KLU goes on. Its first invalid operation is in xret.xp5.xm6, and the RL3
+  stop below begins in xret.xp5.xm3: flop P5 again, a dynamic C2MOS flop whose output floats for half a period.
+  So the solver swap moves these stops and does not remove their cause. The common thread of the traced stops is
+  a node held only by capacitance or a near-off device (SA1's NAND node nx, the dynamic flops' m and q), where a
+  Newton iterate has nothing but the devices' charge derivatives to hold it. Static flops, or keepers on the
+  floating nodes, are the next thing to try (they cost devices in every cycle); the fault stays in
+  signoff/pending.
+- **Test mode with 1 ns steps still stops with Sparse 1.3** (RL3, the trim deck at tt from a -3 dBFS entry with the
+  step limit raised to 1 ns and KLU replaced by Sparse 1.3, design run of 2026-12-22 on 1724eba). The run got
+  further than with KLU (566 ns into test mode, 1.171 us, against 3.5 ns) and then stopped with 'timestep too
+  small' after 798 CPU-s. With the same preloaded trap, the first exception is an overflow in the kit's PSP model
+  of xret.xp5.xm3 (flop P5), followed by invalid operations in every model: a Newton iterate left the range of the
+  exponentials, not a NaN from the solver. Which node led it there is not traced. The trim bench keeps steps of at
+  most 0.1 ns.
