@@ -118,3 +118,10 @@ part 2514 s, the faults 487 s). Its benches printed dc 2059, 1876, 1926, 2112 CP
 startup 319, 302, 304, 329 at tt, ss_hot, ss_cold and ff_cold: 192 CPU-minutes for the conversion benches and
 about 250 with the block benches and the four fault runs, over the 180-minute budget. The rows' figures are those
 of 9379587 to the last digit, since the analog netlist is the same.
+
+`.ci/run` on a clean clone of 2baa70f with an empty HOME (2026-12-22, on an 8-core machine with nothing else
+running) took 37.4 minutes and exited 0, with both configurations SIGNOFF OPEN (the specification part 1812 s, the
+faults 429 s). The conversion decks now use Sparse 1.3 in place of KLU (doc/failures.md). Its benches printed dc
+1662, 1612, 1745, 1802 CPU-s, sine 419, 410, 437, 482 and startup 287, 285, 312, 315 at tt, ss_hot, ss_cold and
+ff_cold: 163 CPU-minutes for the conversion benches, 21 more for the four lost-DAC3 sine runs (the ss_cold one
+stops at 36 CPU-s), and about 205 with cmp and the other block benches, over the 180-minute budget (ci_budget).
