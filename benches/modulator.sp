@@ -60,10 +60,9 @@ vtr0 tr0 0 {t0*vdd}
 rtr0 tr0 trim0 50
 
 .options method=gear xtrtol=7 rshunt=1e12
-* No klu: ngspice refactors a KLU matrix on its first pivot order and only reorders on an exactly zero pivot, so a
-* pivot that shrinks mid-run blows one Newton solution up to NaN in every model at once and the run stops with
-* 'timestep too small'; Sparse 1.3 reorders on a small pivot. xtrtol=7 keeps trtol at its default although d_cosim
-* is present (ngspice drops it to 1 for XSPICE devices). Gear with steps of at most @TMAX@ s (1 ns in the conversion runs): every
+* No klu: with KLU the sine and dc runs at ff_cold stopped with 'timestep too small' where Sparse 1.3 runs through.
+* The stops begin at weakly held nodes, so the solver moves them rather than removing them (doc/failures.md).
+* xtrtol=7 keeps trtol at its default although d_cosim is present (ngspice drops it to 1 for XSPICE devices). Gear with steps of at most @TMAX@ s (1 ns in the conversion runs): every
 * clock, comparator and DAC edge is still refined by the timestep control, and a lone StrongARM on a slow ramp decides
 * exactly as with 10 ps steps and reltol 1e-4, clocked and self-timed (benches/sa_ramp.sp). The trapezoidal rule,
 * tried for speed, decided wrongly there (doc/failures.md). At tt a converting cycle takes about 94 time points,
