@@ -20,6 +20,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import measure as m  # noqa: E402
+import larmod_model as lm  # noqa: E402
 
 T = m.T
 TMAX = 1e-9        # largest time step of the whole-modulator runs (benches/modulator.sp)
@@ -197,7 +198,8 @@ def chosen_trim():
 CLK_DELAY = 2e-9          # first CLK rise in benches/modulator.sp
 START = 40                # cycles from power-up (t = 0) before any measurement window (see the startup bench)
 DC_PER = 160              # cycles at each DC level: 32 to settle, 128 averaged (the specification's row)
-SINE = (80, 64)           # settle from power-up: with the sine on, ss_cold recovers by cycle 78; record: one period at the band edge
+SINE = (100, 128)         # settle from power-up (ss_cold recovers by cycle 78 with the sine on); two band-edge periods
+BAND_EDGE = 1 / (2 * m.OSR * T)
 SPECTRUM = (64, 1024)     # 40 of start-up and 24 in the loop: the spectrum sets CI's wall time
 TRIM_START = 60           # TEST_RC rises once the start-up is over at every corner (0.50-0.61 us, startup bench)
 TRIM_CYCLES = 320         # test mode: arming, two first ramps and 16 half-ramps to the 18th reversal (about 310 at ss_hot)
@@ -243,16 +245,21 @@ def power(got):
 
 def bench_sine(settle, cycles, name="sine"):
     vdd = float(env("SIGNOFF_VDD"))
-    _, code = chosen_trim()
-    bin_ = 5 if cycles >= 1024 else 1
+    rc16, code = chosen_trim()
+    bin_ = 5 if name == "spectrum" else round(BAND_EDGE * cycles * T)
     freq = bin_ / (cycles * T)
     amp = m.FS * 10 ** (-3 / 20)
     params = dict(trim=code, sine_amp=amp, sine_freq=freq, test_at=1)
     raw, got = modulator(name, params, settle + cycles + 1, SAVES_CONV)
     rises = clk_rises(settle + cycles + 1)
-    x2 = sample(raw, 3, rises + 0.1e-9)[settle:]
+    x2 = sample(raw, 3, rises + 0.1e-9)[settle:settle + cycles]
     print(f"overloads = {m.overloads(x2)}")
     print(f"peak_lsb = {m.peak_lsb(x2):.3f}")
+    # the model on the same window, with this corner's block figures and the RC of the code in use
+    loop = lm.at_corner(env("SIGNOFF_CORNER"), m.rc_at_code(rc16, code) / m.RC_NOM)
+    model = lm.window(loop, settle, cycles, freq, delay=CLK_DELAY)
+    print(f"model_overloads = {model['overloads']}")
+    print(f"model_peak_lsb = {model['peak_lsb']:.3f}")
     if name == "spectrum":
         # D at rise n+1 carries the decision of rise n: the record is the codes of rises settle+1 .. settle+cycles
         codes = codes_at(raw, rises, vdd)[settle + 1:settle + cycles + 1]

@@ -58,6 +58,24 @@ class Loop:
 
 STATES = ("x1i", "x1", "x2i", "x2", "d1", "d2", "d3")
 
+# Block figures at each sign-off corner, schematic: each opamp's loop unity-gain frequency and DC gain under its real
+# load (ol1 from the sign-off run of 9379587, ol2 rerun on 2026-12-23) and CLK fall to the DAC2 unit drivers
+# (benches/loopdelay.sp with the static retime flops, 2026-12-23). The DAC lines keep their ss_hot delays.
+# The model issue replaces this table by block simulations inside the bench.
+CORNERS = {
+    "tt": dict(f_loop1=215e6, a1_db=65.0, f_loop2=246e6, a2_db=66.1, t_cq=0.539e-9),
+    "ss_hot": dict(f_loop1=153e6, a1_db=60.2, f_loop2=168e6, a2_db=61.3, t_cq=0.823e-9),
+    "ss_cold": dict(f_loop1=231e6, a1_db=67.2, f_loop2=257e6, a2_db=68.0, t_cq=0.838e-9),
+    "ff_cold": dict(f_loop1=273e6, a1_db=66.9, f_loop2=326e6, a2_db=68.1, t_cq=0.371e-9),
+}
+
+
+def at_corner(corner, rc_scale=1.0):
+    """The drawn loop with the block figures of a sign-off corner and the RC of the trim code in use."""
+    if corner not in CORNERS:
+        raise ValueError(f"no block figures for corner {corner!r}")
+    return replace(Loop(), rc_scale=rc_scale, **CORNERS[corner])
+
 
 def state_matrices(p: Loop):
     """A and B of ds/dt = A s + B w, with w = (u, v_now, v_prev)."""
@@ -140,6 +158,19 @@ def sine_input(cycles, amplitude_dbfs=-3.0, bin_=None, settle=0, substeps=8):
         bin_ = int(cycles / (2 * OSR) / 3) | 1
     t = (np.arange((cycles + settle) * substeps) + 0.5) / substeps
     return FS * 10 ** (amplitude_dbfs / 20) * np.sin(2 * np.pi * bin_ * t / cycles), bin_
+
+
+def tone(cycles, freq, amplitude_dbfs=-3.0, delay=0.0, substeps=8):
+    """A sine of `freq` from t = 0, as the bench's source gives it, seen by a loop whose first decision is at
+    `delay` (the bench's first CLK rise); one value a sub-step."""
+    t = (np.arange(cycles * substeps) + 0.5) / substeps * T + delay
+    return FS * 10 ** (amplitude_dbfs / 20) * np.sin(2 * np.pi * freq * t)
+
+
+def window(p: Loop, settle, cycles, freq, amplitude_dbfs=-3.0, delay=0.0):
+    """Quantizer peak and overloads over the decisions settle .. settle + cycles - 1 of a run from rest."""
+    _, x2s = integrate_nrz(p, tone(settle + cycles, freq, amplitude_dbfs, delay))
+    return dict(peak_lsb=peak_lsb(x2s[settle:]), overloads=overloads(x2s[settle:]))
 
 
 def run(p: Loop, cycles=1 << 14, amplitude_dbfs=-3.0, settle=256):
