@@ -63,9 +63,9 @@ rtr0 tr0 trim0 50
 * No klu: with KLU the sine and dc runs at ff_cold stopped with 'timestep too small' where Sparse 1.3 runs through.
 * The stops begin at weakly held nodes, so the solver moves them rather than removing them (doc/failures.md).
 * xtrtol=7 keeps trtol at its default although d_cosim is present (ngspice drops it to 1 for XSPICE devices). Gear with steps of at most @TMAX@ s (1 ns in the conversion runs): every
-* clock, comparator and DAC edge is still refined by the timestep control, and a lone StrongARM on a slow ramp decides
-* exactly as with 10 ps steps and reltol 1e-4, clocked and self-timed (benches/sa_ramp.sp). The trapezoidal rule,
-* tried for speed, decided wrongly there (doc/failures.md). At tt a converting cycle takes about 94 time points,
+* clock, comparator and DAC edge is still refined by the timestep control. A lone self-timed StrongARM on a slow ramp
+* (benches/sa_ramp.sp) does not decide as with 10 ps steps at this limit, so test mode runs at 0.1 ns (the trim
+* bench). The trapezoidal rule, tried for speed, decided wrongly there too (doc/failures.md). At tt a converting cycle takes about 94 time points,
 * 77 of them in the nanosecond after each clock edge; 0.1 ns steps take 158.
 * rshunt: 1 Tohm from every node to ground (1 pA at 1 V, below the devices' own leakage), a numerical aid for the
 * floating nodes of the dynamic flops and the sampled comparator gates.

@@ -3,7 +3,7 @@ Design review of the plan
 
 The plan (architecture.md) was reviewed before any circuit (R1-R11), and its test mode twice more by reading the
 plan and the specification (R12-R16; R12 and R13 were also filed as an issue). The first landing was reviewed in
-turn (RL1-RL10, RV1-RV5, at the end). This table keeps each failing case in the project's terms:
+turn (RL1-RL10, RV1-RV5), and so was the second (RL11-RL18, RV6-RV10), both at the end. This table keeps each failing case in the project's terms:
 its severity, the fix or the reason for none, and the test or run that covers it. "Later" names the part that
 brings the test; until then the row stands in signoff/pending.
 
@@ -263,3 +263,105 @@ runs of the whole modulator (RL1-RL10). A second reading worked the budgets acro
      - ``make crossings`` (sweeps/crossings.toml): ff MOS at 105 C and 1.08 V, ss MOS with fast passives, ff MOS
        with slow passives, on each block's shortest bench.
      - doc/crossings.md.
+
+Review of the second landing
+----------------------------
+
+The corners landing (9aca94a) was reviewed by reading the changed netlists, benches and documents, by a clean-clone
+CI run and by the model (RL11-RL18). A last reading worked the budgets and the order of the next issues (RV6-RV10).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - RL11
+     - Undriven nodes: the dynamic flop P clocking constant data in test mode, R's master transparent onto
+       switching comparators with R's slave off, SA1's test-enable NAND holding its inner node through a device
+       near threshold. The traced 'timestep too small' stops all begin at these devices.
+     - blocks the lost-DAC3 fault at ss_cold, the trim bench's step limit
+     - Not fixed in this landing. Static TG flops with weak keepers for R and P (both clocks held in test mode, P
+       forced like R, pqb3 = NOT tl at once) ran the lost-DAC3 copy through at ss_cold but stopped the dc deck at
+       ff_cold at 2.502 us; a clock gate holding SA2..SA6 in precharge, with ties on strongarm's mode-gated NAND
+       nodes, stopped the tt sine at 155 ns. Both were taken out (doc/failures.md): the stops move with every
+       netlist change, so their cause is not yet found.
+     - retime and flash benches; the lost-DAC3 sine run at ss_cold; signoff/pending (review_RL11,
+       larmod:faults:lost_dac3).
+   * - RL12
+     - Trip span at ff_cold 22-30 mV short (reference taps t8/t20 settle slower than the self-timed window).
+     - blocks rc_inferred
+     - Later (test-mode issue): t8/t20 decoupled or buffered, x1's CM from the ladder's midpoint, the tripshift
+       bench bracketing each trip.
+     - tripshift bench at four corners; signoff/pending (rc_inferred).
+   * - RL13
+     - td's process part (the mean sampling wait, half the weak self-timed loop) is 1.1-1.6 % of RC at
+       ss_passives_fast against 1.0 %, and the trim bench subtracts a fixed 4.0 ns.
+     - margin on rc_inferred
+     - Later (test-mode issue): a faster loop once the taps settle, td_nom from tt runs over supply and
+       temperature, eps_nom from the int1 bench.
+     - signoff/pending (rc_inferred, review_R16).
+   * - RL14
+     - A one-cycle BLANK leaves 5 ns for a comparator to decide again after a CHOP toggle (5.4 ns needed at the
+       slow crossings).
+     - blocks rc_inferred once CHOP is wired
+     - Later (test-mode issue): a two-cycle blank with the toggle at its first CLK fall.
+     - signoff/pending (review_R14).
+   * - RL15
+     - no_overload was judged on 64 cycles that may hold start-up residue, and the transistor peaks sat at the
+       model's maximum over 2^17 codes.
+     - margin on no_overload
+     - The sine bench settles 100 cycles and records 128 (two band-edge periods), and prints the model's peak on
+       the same window with the corner's block figures and the RC of the code in use. The calibration of the
+       model to the transistors' peak, and the overload margin on 2^17 codes, come with the model issue.
+     - sine bench at every corner (peak_lsb, model_peak_lsb).
+   * - RL16
+     - Every row in CI needs about 480 CPU-minutes; the 1.2 CPU-s cycle target was missed after three attempts.
+     - rows out of CI
+     - CI within 80 minutes on 8 cores with the fault reruns; ci_budget stays listed with its best figure; the
+       2-core risk is accepted.
+     - README, Cost; signoff/pending (ci_budget).
+   * - RL17
+     - Test-mode fixes on local branches (CM clamp, CHOP) never landed.
+     - risk of losing the fixes
+     - The branches did not survive the move to a new checkout; the test-mode issue rebuilds them from
+       doc/failures.md.
+     - Later (test-mode issue): tripshift bench; CI.
+   * - RL18
+     - sqndr_typical read 65.81 dB at tt with 68 % of the in-band noise in bin 1, and a 2112-cycle run showed a
+       slow wander that a longer settle does not remove.
+     - blocks sqndr_typical
+     - Later (second stage of the conversion issue): find the slow mode in saved states of a longer run and
+       remove it, then a settle set by the tail's measured decay, with the model's mean and spread of 16 records
+       beside the figure.
+     - signoff/pending (sqndr_typical).
+   * - RV6
+     - With the trim bench in CI the run takes 75-81 minutes on 8 cores.
+     - CI time
+     - The trim bench joins CI with the test-mode issue, priced from a loaded run after RL11.
+     - README, Cost (the 1 ns trim copies' CPU a test-mode cycle).
+   * - RV7
+     - The conversion issue's runs depend on each other and would not fit one session before its CI.
+     - CI time
+     - The issue lands in two stages, each green first; no coefficient change in it; the lost-DAC3 patch follows
+       int2.
+     - this landing (the first stage).
+   * - RV8
+     - 3.8 LSB on 2^17 codes is out of reach for the current set; the delay budget named ss_hot only.
+     - margin on no_overload
+     - The overload budget is no overload in the calibrated model over the trimmed RC window, the clock-to-DAC
+       delay the first lever; the delay budget covers both slow corners (0.9 ns).
+     - benches/loopdelay.sp at four corners; later the model bench.
+   * - RV9
+     - A 1 ns self-timed loop would make a test-mode cycle cost 5-8 conversion cycles.
+     - CI time
+     - The loop's cost is measured on a 20-cycle trim copy before it is chosen (test-mode issue).
+     - Later (test-mode issue).
+   * - RV10
+     - With every row in CI first, CI could not land from a 2-core session.
+     - CI on 2 cores
+     - The trim bench waits for the test-mode issue; the 2-core risk stays accepted.
+     - README, Cost.

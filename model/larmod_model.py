@@ -60,13 +60,13 @@ STATES = ("x1i", "x1", "x2i", "x2", "d1", "d2", "d3")
 
 # Block figures at each sign-off corner, schematic: each opamp's loop unity-gain frequency and DC gain under its real
 # load (ol1 from the sign-off run of 9379587, ol2 rerun on 2026-12-23) and CLK fall to the DAC2 unit drivers
-# (benches/loopdelay.sp with the static retime flops, 2026-12-23). The DAC lines keep their ss_hot delays.
+# (benches/loopdelay.sp, run of 9379587). The DAC lines keep their ss_hot delays.
 # The model issue replaces this table by block simulations inside the bench.
 CORNERS = {
-    "tt": dict(f_loop1=215e6, a1_db=65.0, f_loop2=246e6, a2_db=66.1, t_cq=0.539e-9),
-    "ss_hot": dict(f_loop1=153e6, a1_db=60.2, f_loop2=168e6, a2_db=61.3, t_cq=0.823e-9),
-    "ss_cold": dict(f_loop1=231e6, a1_db=67.2, f_loop2=257e6, a2_db=68.0, t_cq=0.838e-9),
-    "ff_cold": dict(f_loop1=273e6, a1_db=66.9, f_loop2=326e6, a2_db=68.1, t_cq=0.371e-9),
+    "tt": dict(f_loop1=215e6, a1_db=65.0, f_loop2=246e6, a2_db=66.1, t_cq=0.55e-9),
+    "ss_hot": dict(f_loop1=153e6, a1_db=60.2, f_loop2=168e6, a2_db=61.3, t_cq=0.83e-9),
+    "ss_cold": dict(f_loop1=231e6, a1_db=67.2, f_loop2=257e6, a2_db=68.0, t_cq=0.85e-9),
+    "ff_cold": dict(f_loop1=273e6, a1_db=66.9, f_loop2=326e6, a2_db=68.1, t_cq=0.38e-9),
 }
 
 

@@ -1,28 +1,20 @@
-* dff: static TG master-slave flip-flop with an input inverter (flop P of retime): q = d taken at ck rise; every node always driven
-* load: q drives one output stage of retime (32u/20u, ~60 fF); qb is that stage's output (keeper input, ~1 fF); d is a q line of retime (~2 fF)
-* sized for: q in ~60 ps after ck rise at ss_cold, equal to dffr (same devices from the master TG on, same clock load)
+* dff: dynamic C2MOS master-slave flip-flop (flop P of retime): q = d taken at ck rise; no keepers, no reset
+* load: q drives one output inverter of retime (32u/20u, ~60 fF); d is a gate input (a q line of retime, ~2 fF)
+* sized for: q in ~60 ps after ck rise at ss_cold, equal to dffr's slave (same slave devices, same clock load)
 * Drain/source areas and perimeters are left at 0: the kit's subckt computes them from w and ng.
-* dffr's structure behind an input inverter (retime needs the previous code inverted); the inverter sits before the
-* master, out of the clock-to-q path. Master: a TG (transparent while ck = 0) onto a, an inverter a -> b, and a weak
-* always-on inverter b -> a (jam latch). Slave: a TG (transparent while ck = 1) from b onto q, held by a weak
-* always-on inverter from retime's output qb. No stack node: every node has a conducting driver at every moment, in
-* conversion and in test mode (ck held at 0, q forced by retime). ckb leads ck (retime makes ck from ckb).
-.subckt dff d ck ckb q qb vdd vss
-* ---- input inverter
-xm1 di d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  $ small: d's load ~2 fF; a settles within the half period
-xm2 di d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ as xm1
-* ---- master TG
-xm3 di ckb a vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ TG nmos, as dffr's
-xm4 di ck a vdd sg13_lv_pmos w=1u l=0.13u ng=1  $ TG pmos, as dffr's
-* ---- master inverter and keeper
-xm5 b a vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4  $ with the slave TG in series: ~60 fF in ~60 ps (as dffr)
-xm6 b a vss vss sg13_lv_nmos w=8u l=0.13u ng=2  $ as xm5, P:N 2
-xm7 a b vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1  $ keeper, long L: the TG and the input inverter win by ~10x
-xm8 a b vss vss sg13_lv_nmos w=0.3u l=1u ng=1  $ keeper, long L
-* ---- slave TG
-xm9 b ck q vss sg13_lv_nmos w=8u l=0.13u ng=2  $ TG nmos: the falling edge
-xm10 b ckb q vdd sg13_lv_pmos w=16u l=0.13u ng=4  $ TG pmos: the rising edge
-* ---- slave keeper: from the output stage's output qb
-xm11 q qb vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1  $ keeper, long L: the slave wins by ~50x, test forcing by ~5x
-xm12 q qb vss vss sg13_lv_nmos w=0.3u l=1u ng=1  $ keeper, long L
+* Master transparent while ck = 0, slave while ck = 1. m floats while ck = 1 and q while ck = 0 (at most 5 ns at 100 MHz,
+* on ~25 and ~60 fF of gate: leakage moves them by mV). Clock devices sit next to the outputs, data devices on the rails.
+* ckb must lead ck (retime makes ck from ckb): the master's nmos closes first, then its pmos, and data from the previous
+* stage arrive only after its own slave and output inverter (> 60 ps), so there is no race.
+.subckt dff d ck ckb q vdd vss
+* ---- master: clocked inverter, m = NOT d while ck = 0; only settles in the half period, so small
+xm1 m1 d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  $ data pmos: d's only load with xm4 (~2 fF on the q line)
+xm2 m ck m1 vdd sg13_lv_pmos w=1u l=0.13u ng=1  $ clock pmos: same gate load on ck as dffr's TG pmos
+xm3 m ckb m2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ clock nmos: same gate load on ckb as dffr's TG nmos
+xm4 m2 d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ data nmos: m (~25 fF) settles in < 1 ns at ss_cold (estimate), inside 5 ns
+* ---- slave: clocked inverter, q = NOT m while ck = 1; its delay is the flop's clock-to-q (same as dffr)
+xm5 s1 m vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4  $ data pmos: 2-stack equals an 8u pmos: ~60 fF in ~60 ps, a sharp input for the output stage
+xm6 q ckb s1 vdd sg13_lv_pmos w=16u l=0.13u ng=4  $ clock pmos
+xm7 q ck s2 vss sg13_lv_nmos w=8u l=0.13u ng=2  $ clock nmos
+xm8 s2 m vss vss sg13_lv_nmos w=8u l=0.13u ng=2  $ data nmos: 2-stack equals a 4u nmos
 .ends dff

@@ -15,7 +15,7 @@ def test_unknown_corner_fails():
 
 def test_corner_figures_reach_the_loop():
     loop = lm.at_corner("ss_hot", rc_scale=1.04)
-    assert loop.f_loop1 == 153e6 and loop.t_cq == 0.823e-9 and loop.rc_scale == 1.04
+    assert loop.f_loop1 == 153e6 and loop.t_cq == 0.83e-9 and loop.rc_scale == 1.04
 
 
 def test_window_at_minus_3_dbfs_stays_inside_full_scale():

@@ -34,7 +34,7 @@ simulation and prints it: tt 16 (RC1 16.74 ns at code 16), ss_hot 6 (20.54 ns), 
 | row (limit) | bench | tt | ss_hot | ss_cold | ff_cold | source |
 |---|---|---|---|---|---|---|
 | dc_code_error (<= 1 % FS) | dc | 0.223 % | 0.223 | 0.446 | 0.223 | schematic |
-| no_overload (0 cycles) | sine | 0 (peak 3.18 LSB) | 0 (3.52) | 0 (3.55) | 0 (2.86) | schematic |
+| no_overload (0 cycles; 128 cycles after 100) | sine | 0 (peak 3.16 LSB; model 2.76) | 0 (3.26; 3.47) | 0 (3.55; 3.65) | 0 (3.01; 3.44) | schematic (design runs of 2026-12-23 on this landing's netlist); model beside |
 | power (<= 6 mW, tt) | dc | 3.28 mW | (2.70) | (2.70) | (3.81) | schematic |
 | startup (<= 2 us) | startup | 0.498 us | 0.482 | 0.562 | 0.498 | schematic |
 | sqndr_typical (>= 66 dB, tt) | spectrum (out of CI, `make spectrum`) | 68.11 dB on the former coefficients (run of 437ded2) | | | | schematic |
@@ -45,11 +45,18 @@ simulation and prints it: tt 16 (RC1 16.74 ns at code 16), ss_hot 6 (20.54 ns), 
 | logic_bench, logic_reset (0) | logic, logic_reset | 0, 0 | | | | Icarus |
 | loop coefficients | make coefficients | a 0.46, c2 0.56, kd 0.68: worst peak 3.66 LSB, worst SQNR 70.1 dB over RC 0.95-1.05 (2^15 codes); ideal ceiling 72.5 dB | | | | model |
 
-The lost-DAC3 fault (tests/faults/lost_dac3.patch) is caught at three corners: 10, 15 and 17 overloads at tt,
-ss_hot and ff_cold (peaks 6.7, 5.6 and 6.4 LSB, the fault runs of the same verification run), while its ss_cold run
-stops with 'timestep too small' at 224 ns and gives no value (signoff/pending, doc/failures.md). CLK fall to the
-DAC unit drivers takes 0.55, 0.83, 0.85 and 0.38 ns at tt, ss_hot, ss_cold and ff_cold (benches/loopdelay.sp), over
-the plan's 0.3 ns at ss_hot. The crossings beyond the four corners are in doc/crossings.md: every row holds there.
+The sine bench settles 100 cycles from power-up and records 128 (two periods at the band edge), and prints beside
+the transistor peak the model's peak on the same window, with the corner's opamp speeds and loop delay and the RC
+of the trim code in use (model/larmod_model.py); the table gives both. The transistor loop runs up to 0.4 LSB
+hotter than the model at tt and up to 0.43 LSB cooler at ff_cold, which the model issue calibrates (RL15).
+
+The lost-DAC3 fault (tests/faults/lost_dac3.patch) is caught at tt, ss_hot and ff_cold, while its ss_cold run stops
+with 'timestep too small' at 224 ns in a dynamic retime flop (signoff/pending). Static retime flops ran that copy
+through (18 overloads), and a clock gate held SA2..SA6 in test mode, but each moved the stops to another run, so
+neither landed (doc/failures.md, review_RL11). CLK fall to the DAC2 unit drivers takes 0.55, 0.83, 0.85 and 0.38 ns
+at tt, ss_hot, ss_cold and ff_cold, and the latest driver edge 0.875 and 0.895 ns at ss_hot and ss_cold
+(benches/loopdelay.sp), inside the plan's 0.9 ns. The crossings beyond the four corners are in doc/crossings.md:
+every row held there.
 
 The logic (rtl/larmod_logic.sv) now counts from the second reversal after arming to the 18th and drives CHOP and
 BLANK for SA1/SA7's chopping; its Icarus bench passes with offsets, entries beyond the trip points and aborts, but

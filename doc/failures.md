@@ -329,3 +329,36 @@ Each failure met while designing: what was seen, its cause, the fix, and the run
   of xret.xp5.xm3 (flop P5), followed by invalid operations in every model: a Newton iterate left the range of the
   exponentials, not a NaN from the solver. Which node led it there is not traced. The trim bench keeps steps of at
   most 0.1 ns.
+- **Static retime flops (RL11) ran the lost-DAC3 copy through at ss_cold, then stopped the dc deck at ff_cold.** The
+  dynamic C2MOS flop P and R's dynamic slave were replaced by static TG master-slave flops with weak always-on
+  keepers (no series stack, so no inner node), both flops' clocks were held in test mode, P was forced there like
+  R, and pqb3 followed tl at once through a TG, so that DAC3 unit 4 switched with DAC2 unit 4; the mode-gated stacks
+  in retime got ties (commit a1f89c1, 228 MOS against 159). Retime bench at four corners: check_errors 0, skew at
+  most 5.8 ps, edges at most 84 ps; loopdelay's latest driver edge 856.9 ps at ss_hot and 869.6 ps at ss_cold (874.6
+  and 894.5 before). On it the lost-DAC3 copy's sine at ss_cold, which stops at 224 ns in flop P5 on the dynamic
+  flops, ran through with 18 overloads (peak 6.64 LSB), and the sine runs of 128 cycles after 100 met no_overload at
+  the four corners (peaks 3.30, 3.61, 3.90, 3.21 LSB at tt, ss_hot, ss_cold, ff_cold; startup at ss_cold 0.478 us).
+  But the dc deck at ff_cold stopped with 'timestep too small' at 2.502 us (design runs of 2026-12-23, schematic),
+  so CI would have failed, and the flops were taken out again before landing: retime is 9aca94a's, the lost-DAC3
+  fault stays pending at ss_cold, and the static flops wait for a cause of these stops that is not chance.
+  Together with the clock gate below, the same static flops ran the dc deck at ff_cold through (0.446 %) and
+  stopped the tt sine at 155 ns: each netlist change moves where a run stops, which the traces so far put in the
+  kit's PSP model (psp103.osdi) under Newton iterates far from the solution, not at one undriven node.
+- **A clock gate for the comparators stopped the tt conversion at 155 ns** (design runs of 2026-12-23, not landed).
+  To hold SA2..SA6 in precharge in test mode (RL11), all seven comparators took their clock through one TG gate in
+  flash.sp (8u/16u, a 1u pull-down in test mode), SA2..SA6's clock buffer was retuned for the slower edge, and
+  strongarm's three mode-gated NAND inner nodes got ties to vdd. The flash bench was fine (thresholds within one
+  0.5 mV ramp step, sampling skew 1.8 ps at tt and 1.5 ps at ss_cold, thermo1..5 still in test mode), cmp read
+  4.902 mV, and the lost-DAC3 copy at ss_cold ran through (33 overloads). But the sine deck at tt, and the trim
+  deck at tt, which shares its first 600 ns, stopped with 'timestep too small' at 155.35 ns, in the start-up, with
+  the steps grown to 0.6 ns while SA7, SA1, SA2 and SA6 regenerated from a small input. A copy of the trim deck at
+  ss_cold with 1 ns steps stopped 10 ns after TEST_RC rose (614.8 ns). Under gdb, with the SSE
+  invalid-operation trap armed at 154.6 ns, the first invalid operation at tt is again in the kit's PSP model
+  (psp103.osdi); its instance was not named in the time left. The dc deck at ff_cold ran through on it (0.446 %).
+  The gate was left out: SA2..SA6 keep clocking in test mode (review_RL11 in signoff/pending).
+- **The lone self-timed comparator does not decide right at 1 ns steps** (benches/sa_ramp.sp at tt, design run of
+  2026-12-23 on 1bebc40's strongarm): at the modulator's settings SA7 tripped up at 171.7 mV and flipped 8 times on
+  a ramp where the 10 ps reference trips at 282.5 mV (down 277.0 against 278.0). benches/modulator.sp said that
+  this bench agreed, from a run on an earlier comparator; on this one it does not, and when it began to disagree
+  was not traced. So test mode needs the trim bench's 0.1 ns steps whatever the solver does (RL3), and
+  modulator.sp's comment now says what this run showed.
