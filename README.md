@@ -24,22 +24,21 @@ doc/failures.md, and the datasheet is doc/datasheet.md.
 
 ## Results
 
-Schematic figures: transistors with estimated wire loads, devices silent in transient. The conversion rows and cmp
-come from `signoff run signoff/larmod.toml` on commit 1724eba with the conversion decks on Sparse 1.3 (this
-landing's benches/modulator.sp), 2026-12-22, the opamp and DAC rows from the run of 9379587 (2026-12-21; their
-circuits have not changed since). Every conversion bench picks its trim code at its corner from a short RC
+Schematic figures: transistors with estimated wire loads, devices silent in transient. Every row but sqndr_typical and the loop
+coefficients (their runs are named in the table) comes from the clean-clone CI run of 6da95b6 (`signoff run signoff/larmod.toml`, 2026-12-23), whose sine figures equal the design
+runs of the same netlist. Every conversion bench picks its trim code at its corner from a short RC
 simulation and prints it: tt 16 (RC1 16.74 ns at code 16), ss_hot 6 (20.54 ns), ss_cold 7 (20.07 ns), ff_cold 29
 (13.46 ns).
 
 | row (limit) | bench | tt | ss_hot | ss_cold | ff_cold | source |
 |---|---|---|---|---|---|---|
 | dc_code_error (<= 1 % FS) | dc | 0.223 % | 0.223 | 0.446 | 0.223 | schematic |
-| no_overload (0 cycles; 128 cycles after 100) | sine | 0 (peak 3.16 LSB; model 2.76) | 0 (3.26; 3.47) | 0 (3.55; 3.65) | 0 (3.01; 3.44) | schematic (design runs of 2026-12-23 on this landing's netlist); model beside |
+| no_overload (0 cycles; 128 cycles after 100) | sine | 0 (peak 3.16 LSB; model 2.76) | 0 (3.26; 3.47) | 0 (3.55; 3.65) | 0 (3.01; 3.44) | schematic; model beside |
 | power (<= 6 mW, tt) | dc | 3.28 mW | (2.70) | (2.70) | (3.81) | schematic |
 | startup (<= 2 us) | startup | 0.498 us | 0.482 | 0.562 | 0.498 | schematic |
-| sqndr_typical (>= 66 dB, tt) | spectrum (out of CI, `make spectrum`) | 68.11 dB on the former coefficients (run of 437ded2) | | | | schematic |
-| opamp1 ugf MHz / pm deg / gain dB / cm_pm deg (>= 120 / 50 / 50 / 45) | ol1 | 215 / 60.2 / 65.0 / 54.8 | 153 / 63.6 / 60.2 / 53.4 | 231 / 61.2 / 67.2 / 53.5 | 273 / 57.9 / 66.9 / 53.2 | schematic |
-| opamp2 pm deg / cm_pm deg (>= 50 / 45) | ol2 | 57.6 / 57.4 | 63.3 / 52.7 | 61.3 / 55.7 | 52.9 / 55.9 | schematic |
+| sqndr_typical (>= 66 dB, tt) | spectrum (out of CI, `make spectrum`) | 65.81 dB, 68 % of the in-band noise in bin 1 (design run of 9aca94a, 2026-12-22; RL18) | | | | schematic |
+| opamp1 ugf MHz / pm deg / gain dB / cm_pm deg (>= 120 / 50 / 50 / 45) | ol1 | 214 / 60.1 / 65.0 / 54.7 | 153 / 63.5 / 60.2 / 53.4 | 231 / 61.0 / 67.2 / 53.4 | 272 / 57.8 / 66.9 / 53.2 | schematic |
+| opamp2 pm deg / cm_pm deg (>= 50 / 45) | ol2 | 57.8 / 57.5 | 63.5 / 52.8 | 61.2 / 55.8 | 53.2 / 56.1 | schematic |
 | dac1_step_sigma (<= 0.1 %) | dac1 | 0.044 % | | | | schematic, 30 seeds |
 | comparator_offset_sigma (stretch 5 mV) | cmp | 4.90 mV (met) | | | | schematic, 30 seeds |
 | logic_bench, logic_reset (0) | logic, logic_reset | 0, 0 | | | | Icarus |
@@ -93,42 +92,22 @@ ngspice lower-cases the path of the d_cosim logic (benches/larmod_bench.py refus
 
 ## Cost
 
-One whole-modulator cycle on transistors (ngspice 45, one thread, KLU, Gear with steps of at most 1 ns, d_cosim
-logic; 924 MOS, 547 rppd, 190 cap_cmim) costs 2.24 CPU-s at tt in `make conversion` (201.5 s for 90 cycles), against
-2.58 s for commit 737c229 (1001 MOS, 232.2 s), both run side by side on one 8-core machine on 2026-12-21: a ratio
-of 0.87. The plan's target is 0.3. The saving is the MOS count alone: SA2..SA6 are clocked-only comparators
-(strongarm_clocked, 47 MOS against 61) and each R flop keeps only the test-forcing device that it uses. The time
-points (about 92 a cycle, most of them in the nanosecond after each clock edge) and the Newton iterations (about
-4.9 an accepted point) did not change. Looser solver tolerances cut the iterations by a third but stop the run
-with 'timestep too small', traced to a NaN in the kit's junction model (doc/failures.md).
+One whole-modulator cycle on transistors (ngspice 45, one thread, Gear with steps of at most 1 ns, d_cosim logic;
+924 MOS, 547 rppd, 190 cap_cmim) cost 2.24 CPU-s at tt alone in `make conversion` (90 cycles, 2026-12-21, then with
+KLU; the decks now use Sparse 1.3, about 11 % more), 0.87 of commit 737c229's run side by side on one machine, against the plan's target of 0.3. Three
+attempts at the target are recorded in doc/failures.md, and ci_budget stays in signoff/pending.
 
-Side by side again on 2026-12-22 (`make conversion` of each commit at once on one 8-core machine), 737c229 took
-317.6 CPU-s and ddde9c5 290.4 s, a ratio of 0.91. A third attempt, one shared clock chain for SA2..SA6 (868 MOS),
-took 298.9 s with 6.5 % more time points and was dropped (doc/failures.md). Three attempts are recorded, and the
-cost target stays unmet (ci_budget in signoff/pending).
+`.ci/run` on a clean clone of 6da95b6 with an empty HOME (2026-12-23, 8 cores, one simulation a core) printed these
+CPU-s a run:
 
-`make signoff` on this machine (8 cores, one simulation a core, 2026-12-21) printed these CPU-s a run: dc 1499,
-1457, 1566, 1636 (520 cycles: 2.8-3.1 s a cycle), sine 381, 375, 429, 427 (145 cycles), startup 245, 235, 258, 256
-(90 cycles), at tt, ss_hot, ss_cold and ff_cold; cmp 18.6 CPU-minutes for its 30 samples. The conversion benches
-sum to 146 CPU-minutes and the whole run to about 200 CPU-minutes, with the lost-DAC3 fault's four sine runs.
-The specification part took 28 minutes and the whole of `make signoff` 35 minutes, set by the dc runs. That is
-over the plan's 180 CPU-minutes (ci_budget in signoff/pending). A 2-core machine as fast as this one would need
-about 100 minutes, and the machine of the earlier CI runs took about 1.6 times this machine's CPU a cycle.
+| bench | cycles | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| dc | 520 | 1988 | 1977 | 2065 | 2192 |
+| sine | 229 | 824 | 826 | 904 | 939 |
+| startup | 90 | 315 | 309 | 360 | 347 |
 
-`.ci/run` on a clean clone of e101fe4 with an empty HOME, on the same machine, took 34.6 minutes and 207
-CPU-minutes (the specification part 1676 s, the faults 394 s), with both configurations SIGNOFF OPEN and exit 0.
-The last landed CI (commit 737c229) took 5377 s on its machine.
-
-`.ci/run` on a clean clone of 80f768f with an empty HOME (2026-12-22, on the same 8-core machine while two other
-simulations ran beside it) took 50.1 minutes and exited 0, with both configurations SIGNOFF OPEN (the specification
-part 2514 s, the faults 487 s). Its benches printed dc 2059, 1876, 1926, 2112 CPU-s, sine 603, 529, 538, 606 and
-startup 319, 302, 304, 329 at tt, ss_hot, ss_cold and ff_cold: 192 CPU-minutes for the conversion benches and
-about 250 with the block benches and the four fault runs, over the 180-minute budget. The rows' figures are those
-of 9379587 to the last digit, since the analog netlist is the same.
-
-`.ci/run` on a clean clone of 2baa70f with an empty HOME (2026-12-22, on an 8-core machine with nothing else
-running) took 37.4 minutes and exited 0, with both configurations SIGNOFF OPEN (the specification part 1812 s, the
-faults 429 s). The conversion decks now use Sparse 1.3 in place of KLU (doc/failures.md). Its benches printed dc
-1662, 1612, 1745, 1802 CPU-s, sine 419, 410, 437, 482 and startup 287, 285, 312, 315 at tt, ss_hot, ss_cold and
-ff_cold: 163 CPU-minutes for the conversion benches, 21 more for the four lost-DAC3 sine runs (the ss_cold one
-stops at 36 CPU-s), and about 205 with cmp and the other block benches, over the 180-minute budget (ci_budget).
+The conversion benches sum to 217 CPU-minutes (3.5-4.2 CPU-s a cycle with the machine full). cmp's 30 samples
+print no CPU. The specification part took 2208 s, set by the dc runs, and the fault reruns 741 s (the lost-DAC3 sine runs
+686, 681 and 736 CPU-s at tt, ss_hot and ff_cold; the ss_cold one stops at 224 ns after 43 s): 49.3 minutes in all,
+exit 0, both configurations SIGNOFF OPEN. The spectrum (about 1090
+cycles) and the trim bench stay out of CI (signoff/pending); the history of earlier CI runs is in the commit log.
