@@ -69,8 +69,9 @@ against +-257.1 mV: -2.9 and -15.6 mV at tt, -12.2 and 0.0 at ss_hot, +8.8 and +
 ff_cold (SA7, SA1). The trim bench has not been rerun on this circuit.
 
 What is not yet met or built is listed in signoff/pending, which CI prints. The test mode runs end to end in the
-trim bench, which is out of CI for its cost (`make trim`); its last run, before this cut's trim array, met the RC
-rows at tt only (doc/datasheet.md). The spectrum bench is out of CI for the same reason (`make spectrum`).
+trim bench, which is out of CI for its cost (`make trim`); its last run, on an earlier circuit, met the RC rows at
+tt only, and on this circuit rc_inferred fails at tt as well (doc/datasheet.md). The spectrum bench is out of CI for
+the same reason (`make spectrum`).
 
 ## Commands
 

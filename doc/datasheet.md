@@ -51,20 +51,20 @@ the formula picks code 16 at tt (16.74 ns), 6 at ss_hot (20.54 ns), 7 at ss_cold
 ss_hot 14.44 ns. A step is 1.86 % of Cmid, so the rounding leaves at most 1.14 % (half a step at ss_hot's code).
 
 t_rev = 4.0 ns is the value characterised at tt (benches/larmod_bench.py T_REV). The trim bench (schematic, Gear with
-0.1 ns steps, the run ending once TCOUNT is valid) runs the test mode end to end with the logic in the loop. It is
-out of CI for its cost (50-80 CPU-minutes a corner) and runs with `make trim`. Its last run at the four corners, made
-before this cut and with the same test-mode circuits, gave at tt TCOUNT = 174 (steady half-ramps 108.7 ns against
-6.0 RC1 = 100.4 ns), RC1 inferred 0.31 % from the simulated 16.74 ns, code 16 from the count and from the RC, and
-trimmed RC 0.24 % off. At the other corners the half-ramps are longer than 6.0 RC1 + 8 ns: ss_hot 224 (7.1 %),
-ss_cold 247 (21.6 %), ff_cold 134 (6.2 %). The excess is not a delay. In test mode SA1 and SA7 trip 20-70 mV beyond
-the ladder's thresholds at ss_cold, from the precharge kick that the lower sampled gate keeps in the self-timed
-loop's short sampling window (doc/failures.md), and it grows over a run. rc_inferred and rc_trimmed stay unmet
-outside tt (signoff/pending). A lone SA7 with its tap TGs behind 200 ohm on a 4.3 mV/ns ramp trips with a
-symmetric lag, +13/-10 mV at tt and +15/-19 mV at ss_cold, which the count takes as delay; it does not show the
-whole modulator's 20-70 mV. The logic's count was checked in Icarus (tb/larmod_logic_tb.sv: half-ramps of 9.00 to
-11.00 cycles in 0.05 steps, within one count of 16 x the half-ramp and monotonic at a fixed phase) and through
-d_cosim in ngspice (benches/logic_cosim.sp: 16 x 9.6 cycles gave 153). Integrator 1 in test mode ramps at -1.35 %
-from Vr/(7 RC1) at tt (benches/int1.sp, schematic).
+0.1 ns steps, the run ending once TCOUNT is valid) runs the test mode end to end with the logic in the loop. It is out
+of CI for its cost (50-80 CPU-minutes a corner) and runs with `make trim`. Its last run at the four corners, made
+before this cut, gave at tt TCOUNT = 174 (steady half-ramps 108.7 ns against 6.0 RC1 = 100.4 ns), RC1 inferred 0.31 %
+from the simulated 16.74 ns, code 16 from the count and from the RC, and trimmed RC 0.24 % off. That was an earlier
+circuit. On this one the count's RC misses the 3 % row at tt as well. At the other corners the half-ramps are longer
+than 6.0 RC1 + 8 ns: ss_hot 224 (7.1 %), ss_cold 247 (21.6 %), ff_cold 134 (6.2 %). The excess is not a delay. In test
+mode SA1 and SA7 trip 20-70 mV beyond the ladder's thresholds at ss_cold, from the precharge kick that the lower
+sampled gate keeps in the self-timed loop's short sampling window (doc/failures.md), and it grows over a run.
+rc_inferred stays unmet at every corner, and rc_trimmed outside tt (signoff/pending). A lone SA7 with its tap TGs
+behind 200 ohm on a 4.3 mV/ns ramp trips with a symmetric lag, +13/-10 mV at tt and +15/-19 mV at ss_cold, which the
+count takes as delay; it does not show the whole modulator's 20-70 mV. The logic's count was checked in Icarus
+(tb/larmod_logic_tb.sv: half-ramps of 9.00 to 11.00 cycles in 0.05 steps, within one count of 16 x the half-ramp and
+monotonic at a fixed phase) and through d_cosim in ngspice (benches/logic_cosim.sp: 16 x 9.6 cycles gave 153).
+Integrator 1 in test mode ramps at -1.35 % from Vr/(7 RC1) at tt (benches/int1.sp, schematic).
 
 ## Performance
 
